@@ -1,0 +1,63 @@
+* micwake LNA core: current-reuse driver with source-follower shunt feedback
+.subckt lna_core in out vbn vbp vbf fs fsb vdd vss
+
+* pin DC block
+* The pin sits at 0 V and the input node near 0.6 V. The series capacitor also cancels
+* the inductive part of the input impedance that the output pole leaves.
+xcin x in cap_cmim w=129u l=129u           $ 25 pF, bottom plate on the pin
+xrin in vss vss rhigh w=0.5u l=46u         $ 150k keeps the pin at 0 V
+
+* driver stack
+xmn d gn vss vss sg13_lv_nmos w=120u l=0.13u ng=24     $ gm/Id near 17 at 500 uA, 5 um fingers
+xmp d gp vdd vdd sg13_lv_pmos w=280u l=0.13u ng=56     $ wide, because the PMOS noise share is the largest
+xcn gn x cap_cmim w=82u l=82u              $ 10 pF, 13x the Miller-loaded Mn gate
+xcp gp x cap_cmim w=100u l=100u            $ 15 pF, 13x the Miller-loaded Mp gate
+xrn gn vbn vss rhigh w=0.5u l=46u          $ Mn mirrors the vbn diode
+xrp gp d vss rhigh w=0.5u l=46u            $ Mp diode-connected at DC
+
+* output port
+* The series resistor keeps the core unconditionally stable. Without it Rollett K falls
+* to 0.6 near 3 GHz, because the Cgd of the stack is a 0.2 pF output-to-input feedback.
+xro d out vss rppd w=2u l=0.6u             $ about 100 Ohm, small beside the buffer's input
+
+* feedback follower
+xmf vss gf x x sg13_lv_pmos w=80u l=0.13u ng=16        $ gf near 1.5 mS at 70 uA, bulk on its source
+xmfs x gfs vdd vdd sg13_lv_pmos w=25u l=1u ng=5        $ 69 uA from vbp, long channel for little noise at the input
+xcf gf d cap_cmim w=32u l=32u              $ 1.5 pF, 13x the Mf gate
+xrf gf vbf vss rhigh w=0.5u l=46u          $ Mf gate on the low vbf line
+
+* Mfs gate filter
+xrfs gfs vbp vss rhigh w=0.5u l=46u        $ with 2 pF, a 0.5 MHz corner for the vbp line's noise
+xcfs gfs vdd cap_cmim w=37u l=37u          $ 2 pF, bottom plate on vdd
+
+* input node boost legs
+* The input node carries about 30 pC at wake-up (pin capacitor and the gate capacitors' far
+* plates), more than Mfs alone moves within fs. The legs copy Mfs and Mf at their density,
+* so the node sits at its final level during fs and nothing steps when fs falls.
+xmfsb x gfsb vdd vdd sg13_lv_pmos w=50u l=1u ng=10     $ 2x Mfs, 140 uA during fs
+xmfb vss gfb x x sg13_lv_pmos w=160u l=0.13u ng=32     $ 2x Mf, bulk on its source as Mf's
+xsfsb1 gfsb fs vbp vss sg13_lv_nmos w=2u l=0.13u       $ leg gates on the lines during fs
+xsfsb2 gfsb fsb vbp vdd sg13_lv_pmos w=2u l=0.13u
+xsfb1 gfb fs vbf vss sg13_lv_nmos w=2u l=0.13u
+xsfb2 gfb fsb vbf vdd sg13_lv_pmos w=2u l=0.13u
+xofsb gfsb fs vdd vdd sg13_lv_pmos w=1u l=0.13u        $ legs held off at vdd otherwise
+xofb gfb fs vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* fast-settle switches
+xsn1 gn fs vbn vss sg13_lv_nmos w=15u l=0.13u ng=3 $ Mn gate to vbn, both halves near threshold at ss_cold
+xsn2 gn fsb vbn vdd sg13_lv_pmos w=15u l=0.13u ng=3
+xsp1 gp fs d vss sg13_lv_nmos w=15u l=0.13u ng=3   $ Mp gate to the stack output, 15 pC to move
+xsp2 gp fsb d vdd sg13_lv_pmos w=15u l=0.13u ng=3
+xsf1 gf fs vbf vss sg13_lv_nmos w=5u l=0.13u       $ Mf gate to vbf, NMOS half alone near vss
+xsf2 gf fsb vbf vdd sg13_lv_pmos w=5u l=0.13u
+xss1 gfs fs vbp vss sg13_lv_nmos w=5u l=0.13u      $ Mfs gate to vbp, PMOS half alone near vdd
+xss2 gfs fsb vbp vdd sg13_lv_pmos w=5u l=0.13u
+
+* estimated wire loads
+xwd d vss cparasitic c=20f
+xwx x vss cparasitic c=20f
+xwgn gn vss cparasitic c=10f
+xwgp gp vss cparasitic c=10f
+xwgf gf vss cparasitic c=5f
+xwwell x vss cparasitic c=40f               $ n-wells of Mf and its leg
+.ends lna_core

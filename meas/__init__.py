@@ -1,0 +1,1 @@
+"""Reductions of the micwake bench results to the figures that signoff judges."""

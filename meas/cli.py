@@ -1,0 +1,30 @@
+"""Argument and exit handling shared by the measurement commands."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from meas.wrdata import DataError
+
+
+def parser(name, description):
+    result = argparse.ArgumentParser(prog=f"python3 -m meas.{name}", description=description)
+    result.add_argument("directory", type=Path, nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="folder holding the bench's wrdata files (default $SIGNOFF_DIR)")
+    return result
+
+
+def run(name, measure, arguments):
+    """Print each figure as 'name = number', or a message and a non-zero exit if the input is bad."""
+    if arguments.directory is None:
+        print(f"meas.{name}: error: no result folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(arguments)
+    except DataError as error:
+        print(f"meas.{name}: error: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

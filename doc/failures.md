@@ -1,0 +1,33 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and fix. Figures are from the transistor schematics at tt unless a corner is named. Those of the first three entries come from design runs of the core and buffer with ideal-current bias replicas, made before the bias generator existed; the rest come from the project's own benches.
+
+## Stack current 30% high through the vbn mirror
+The first core ran Mn at 586 uA at tt with a diode at Mn's exact current density, against 450 uA planned, and 743 uA at ff_hot. Mn's drain sits at the stack output (0.71 V at tt, 0.87 V at ff_hot) and the diode's at 0.47 V, and drain-induced barrier lowering at l = 0.13 um adds 1.2 uA per uA and volt. The vbn diode now runs at 0.8 of Mn's density, which gives about 480 uA at tt. The corner spread remains (ss_hot is 14% below tt), and it costs noise figure at ss_hot.
+
+## First cut over the power limit
+With the plan's branch currents and the high stack current above, the chain drew 1.11 mW at tt. The follower was also over-designed: Rin was 33 Ohm, because the stack gain is higher than the plan assumed. Mf now runs at 70 uA (S11 -29 dB at tt) and the buffer's sink at 83 uA, and the chain draws 0.929 mW at tt.
+
+## Rollett K below 1 above 700 MHz
+K of the core fell to 0.57 at 3 GHz (ff_hot). The Cgd of Mn and Mp and the Cgs of Mf make about 0.2 pF of feedback from the stack output to the input node, and the stack output has little real conductance at GHz. Two fixes were tried and dropped. RC dampers at the input node and the stack output (100 Ohm with 1 pF, 330 Ohm with 0.15 pF) reached K = 1.05 but cost 0.55 dB of NF and 2.3 dB of gain at ss_hot. A 2 kOhm feedback resistor gave 6.4 dB NF at ss_hot. The fix is a 100 Ohm rppd in series with the core's output port, where the buffer's gate is only a few tens of fF. K is now 1.35 or more, for 0.08 dB of NF.
+
+## Input node still rising when fs fell
+At tt the input node had reached 0.48 V of its 0.56 V when fs fell. It carries about 30 pC at wake-up (25 pF pin capacitor, and the far plates of the gate capacitors, one of which falls from near vdd), and Mfs alone gives 69 uA. After fs fell, its rise lifted the Mn gate 65 mV through the 10 pF coupling capacitor, which then settled through 150 kOhm for more than 5 us, with the supply current at 1.23 mA in the meantime. Boost legs copying Mfs and Mf twice, at their density, now run during fs only, so the node sits at its final level when fs falls (within 17 mV at every corner).
+
+## Weak fast-settle switches at ss_cold
+With 5 um halves, the Mn gate was 23 mV from vbn and the Mp gate 78 mV from the stack output as fs fell at ss_cold, where both halves of each gate run near threshold. Both transmission gates now have 15 um halves, and the errors are under 3 mV.
+
+## Bias line dip read as a gate error
+The first wake bench compared each gate with its line at the moment fs fell, and read vbn 160 mV low. The line dips for a few ns as the boost legs switch off. The bench now reads the lines 5 ns before fs falls, and compares each gate with its own final level at the fall.
+
+## Co-simulation rerun loses its ports
+Running the sequencer's transient a second time in one deck (alterparam, reset, tran) left the d_cosim instance with no ports ("mismatched XSPICE/co-simulator input counts: 3/0"), and a second instance refused to reuse the compiled model. Every bench now runs one transient with one sequencer instance.
+
+## Sequencer unknown from time zero in Icarus
+With the clock gate and clear written as continuous assignments, every flop stayed unknown when enable was low from power-up, because the clear's first value was set before the flops waited on it. The gate and clear are now in an always_comb block, which runs once at time zero.
+
+## Bias generator over its current budget
+The bias generator draws 62 uA settled, against 25 uA in the plan. One 5 um finger a line at each device's density already takes 10 to 15 uA, and narrower fingers break the mirror ratio (1 um fingers gave Mn 828 uA). It is kept for now. The chain still meets the power row at tt with 7% margin.
+
+## Checked and sound: rhigh thermal noise
+A plain .noise deck with one rhigh resistor (w = 0.5 um, l = 46 um, 149.3 kOhm at tt) gave 49.74 nV/sqrt(Hz), against 49.75 nV/sqrt(Hz) for 4kTR at 27 C. The kit's r3_cmc resistors make thermal noise as expected.
