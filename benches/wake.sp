@@ -10,6 +10,8 @@ let half = v(vdd)[0] / 2
 * start state, enable low
 meas tran v_gp_start find v(xdut.xcore.gp) at=0.9u
 meas tran v_x_start find v(xdut.xcore.x) at=0.9u
+let gp_start_drop_mv = (v(vdd)[0] - v_gp_start) * 1000
+print gp_start_drop_mv
 
 * fs pulse
 meas tran t_fs_rise when v(xdut.fs)=$&half rise=1 td=0.5u

@@ -2,7 +2,7 @@
 
 micwake is a duty-cycled, inductorless low-noise amplifier macro for the 401 to 406 MHz MedRadio band on IHP SG13G2. It is the first gain stage of an implant receiver and drives the receiver's mixer input (0.3 pF in parallel with 5 kOhm) from a 1.2 V supply. The signal path is a current-reuse complementary common-source driver with a PMOS source-follower shunt feedback for the 50 Ohm input match.
 
-What sets it apart is wake-up. Every gate in the signal path is biased through 150 kOhm behind a coupling capacitor, which gives time constants of microseconds. For a 10-cycle pulse (fs) after enable, fast-settle switches tie each slow gate to its bias line, boost legs drive the lines and the input node, and a small sequencer times the pulse from the 24 MHz system clock. The amplifier then reaches its settled gain about 0.48 us after enable, where the bias resistors alone take more than 5 us.
+What sets it apart is wake-up. Every gate in the signal path is biased through 150 kOhm behind a coupling capacitor, which gives time constants of microseconds. For a 10-cycle pulse (fs) after enable, fast-settle switches tie each slow gate to its bias line, boost legs drive the lines and the input node, and a small sequencer times the pulse from the 24 MHz system clock. The amplifier then reaches its settled gain 0.48 us after enable, where the bias resistors alone take 8.3 us (both at tt, on the schematic).
 
 ```
             enable, clk (vddd domain)
@@ -37,7 +37,7 @@ All figures below are from the transistor schematics (no layout exists yet), fro
 | Gain, 30 mismatch samples | at least 13 dB | 19.30 dB | tt | schematic, ac bench |
 | Stack output DC level, 30 mismatch samples | 0.35 to 0.85 V | 0.737 to 0.756 V | tt | schematic, ac bench |
 
-Wake-up with fs held low (`make wake-nofs`, tt, schematic) is given in the datasheet notes below. The rows of the model, the sequencer's bench and its OpenROAD flow have no bench yet, and the core has no layout. `signoff/pending` lists every open item with its reason, and CI prints that list.
+With fs held low (`make wake-nofs`, a 25 us run at tt, schematic) the same chain takes 8.29 us from enable to within 1 dB of its settled output, and in its last microsecond it draws 0.943 mW, against 0.929 mW in the wake bench with fs. The rows of the model, the sequencer's bench and its OpenROAD flow have no bench yet, and the core has no layout. `signoff/pending` lists every open item with its reason, and CI prints that list.
 
 The wake bench takes about 1.5 minutes of CPU time per corner, and the whole `signoff run` took 2.5 minutes on 8 cores.
 
