@@ -39,7 +39,7 @@ All figures below are from the transistor schematics (no layout exists yet), fro
 
 With fs held low (`make wake-nofs`, a 25 us run at tt, schematic) the same chain takes 8.29 us from enable to within 1 dB of its settled output, and in its last microsecond it draws 0.943 mW, against 0.929 mW in the wake bench with fs. The rows of the model, the sequencer's bench and its OpenROAD flow have no bench yet, and the core has no layout. `signoff/pending` lists every open item with its reason, and CI prints that list.
 
-The wake bench takes about 1.5 minutes of CPU time per corner, and the whole `signoff run` took 2.5 minutes on 8 cores.
+The wake bench takes about 1.5 minutes of CPU time per corner. The last full CI run (`.ci/run` on a clean clone) took 2.1 minutes on 8 cores.
 
 ## Set-up
 
