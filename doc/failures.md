@@ -3,7 +3,7 @@
 Each entry is a failure met while designing, with its cause and fix. Figures are from the transistor schematics at tt unless a corner is named. Those of the first three entries come from design runs of the core and buffer with ideal-current bias replicas, made before the bias generator existed; the rest come from the project's own benches.
 
 ## Stack current 30% high through the vbn mirror
-The first core ran Mn at 586 uA at tt with a diode at Mn's exact current density, against 450 uA planned, and 743 uA at ff_hot. Mn's drain sits at the stack output (0.71 V at tt, 0.87 V at ff_hot) and the diode's at 0.47 V, and drain-induced barrier lowering at l = 0.13 um adds 1.2 uA per uA and volt. The vbn diode now runs at 0.8 of Mn's density, which gives about 500 uA in the stack at tt. The corner spread remains (ss_hot is 14% below tt), and it costs noise figure at ss_hot.
+The first core ran Mn at 586 uA at tt with a diode at Mn's exact current density, against 450 uA planned, and 743 uA at ff_hot. Mn's drain sits at the stack output (0.71 V at tt, 0.87 V at ff_hot) and the diode's at 0.47 V, and at l = 0.13 um drain-induced barrier lowering and channel-length modulation raise the current by about 1.25% for each 10 mV of drain voltage. The vbn diode now runs at 0.8 of Mn's density, which gives about 500 uA in the stack at tt. The corner spread remains (ss_hot is 14% below tt), and it costs noise figure at ss_hot.
 
 ## First cut over the power limit
 With the plan's branch currents and the high stack current above, the chain drew 1.11 mW at tt. The follower was also over-designed: Rin was 33 Ohm, because the stack gain is higher than the plan assumed. Mf now runs at 70 uA (S11 -29 dB at tt) and the buffer's sink at 83 uA, and the chain draws 0.929 mW at tt.
