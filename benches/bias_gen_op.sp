@@ -27,14 +27,14 @@ cp vbp vdd 2p
 cs vbs 0 2p
 * vbp and vbs carry the 2 pF filter capacitors of Mfs and Mbs during fs
 
-* check devices
+* check devices, sized as in the core and buffer
 xmn dmn vbn 0 0 sg13_lv_nmos w=120u l=0.13u ng=24
 vmn dmn 0 0.65
-xmfs dmfs vbp vchk vchk sg13_lv_pmos w=40u l=1u ng=8
+xmfs dmfs vbp vchk vchk sg13_lv_pmos w=25u l=1u ng=5
 vmfs dmfs 0 0.6
 xmb vchk vbb smb 0 sg13_lv_nmos w=60u l=0.13u ng=12
 vmb smb 0 0.3
-xmbs dmbs vbs 0 0 sg13_lv_nmos w=40u l=1u ng=8
+xmbs dmbs vbs 0 0 sg13_lv_nmos w=30u l=1u ng=6
 vmbs dmbs 0 0.3
 
 .control

@@ -20,6 +20,9 @@ With 5 um halves, the Mn gate was 23 mV from vbn and the Mp gate 78 mV from the 
 ## Bias line dip read as a gate error
 The first wake bench compared each gate with its line at the moment fs fell, and read vbn 160 mV low. The line dips for a few ns as the boost legs switch off. The bench now reads the lines 5 ns before fs falls, and compares each gate with its own final level at the fall.
 
+## Wake bench measures found nothing
+The first wake bench took its thresholds from v(vdd), which its save list left out, so every measure failed and signoff voided the run. Its fs-held-low variant was voided too, because measures that never find an fs edge leave follow-on errors. v(vdd) is now saved, and the variant has its own control block without the fs measures.
+
 ## Co-simulation rerun loses its ports
 Running the sequencer's transient a second time in one deck (alterparam, reset, tran) left the d_cosim instance with no ports ("mismatched XSPICE/co-simulator input counts: 3/0"), and a second instance refused to reuse the compiled model. Every bench now runs one transient with one sequencer instance.
 
