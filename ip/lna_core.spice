@@ -1,17 +1,22 @@
 * micwake LNA core: current-reuse driver with source-follower shunt feedback
-.subckt lna_core in out vbn vbp vbf fs fsb vdd vss
+.subckt lna_core in out vbn vbp vbf fs fsb enb vdd vss
 
 * pin DC block
 * The pin sits at 0 V and the input node near 0.6 V. The series capacitor also cancels
 * the inductive part of the input impedance that the output pole leaves.
-xcin x in cap_cmim w=129u l=129u           $ 25 pF, bottom plate on the pin
+xcin1 x in cap_cmim w=64.5u l=64.5u        $ 25 pF in four units, bottom plates on the pin
+xcin2 x in cap_cmim w=64.5u l=64.5u
+xcin3 x in cap_cmim w=64.5u l=64.5u
+xcin4 x in cap_cmim w=64.5u l=64.5u
 xrin in vss vss rhigh w=0.5u l=46u         $ 150k keeps the pin at 0 V
 
 * driver stack
 xmn d gn vss vss sg13_lv_nmos w=120u l=0.13u ng=24     $ gm/Id near 17 at 500 uA, 5 um fingers
 xmp d gp vdd vdd sg13_lv_pmos w=280u l=0.13u ng=56     $ wide, because the PMOS noise share is the largest
-xcn gn x cap_cmim w=82u l=82u              $ 10 pF, 13x the Miller-loaded Mn gate
-xcp gp x cap_cmim w=100u l=100u            $ 15 pF, 13x the Miller-loaded Mp gate
+xcn1 gn x cap_cmim w=58u l=58u             $ 10 pF in two units, 13x the Miller-loaded Mn gate
+xcn2 gn x cap_cmim w=58u l=58u
+xcp1 gp x cap_cmim w=71u l=71u             $ 15 pF in two units, 13x the Miller-loaded Mp gate
+xcp2 gp x cap_cmim w=71u l=71u
 xrn gn vbn vss rhigh w=0.5u l=46u          $ Mn mirrors the vbn diode
 xrp gp d vss rhigh w=0.5u l=46u            $ Mp diode-connected at DC
 
@@ -53,11 +58,9 @@ xsf2 gf fsb vbf vdd sg13_lv_pmos w=5u l=0.13u
 xss1 gfs fs vbp vss sg13_lv_nmos w=5u l=0.13u      $ Mfs gate to vbp, PMOS half alone near vdd
 xss2 gfs fsb vbp vdd sg13_lv_pmos w=5u l=0.13u
 
-* estimated wire loads
-xwd d vss cparasitic c=20f
-xwx x vss cparasitic c=20f
-xwgn gn vss cparasitic c=10f
-xwgp gp vss cparasitic c=10f
-xwgf gf vss cparasitic c=5f
-xwwell x vss cparasitic c=40f               $ n-wells of Mf and its leg
+* power-down clamp
+* The Mn gate would follow its clamped line only through 150k onto 10 pF, which keeps Mn
+* on for microseconds after enable falls. The clamp empties it in about 0.1 us.
+xcgn gn enb vss vss sg13_lv_nmos w=1u l=0.13u
+
 .ends lna_core
