@@ -30,8 +30,8 @@ cs vbs 0 2p
 * check devices, sized as in the core and buffer
 xmn dmn vbn 0 0 sg13_lv_nmos w=120u l=0.13u ng=24
 vmn dmn 0 0.65
-xmfs dmfs vbp vchk vchk sg13_lv_pmos w=25u l=1u ng=5
-vmfs dmfs 0 0.6
+xmfs dmfs vbp vchk vchk sg13_lv_pmos w=45u l=1u ng=9
+vmfs dmfs 0 0.7
 xmb vchk vbb smb 0 sg13_lv_nmos w=60u l=0.13u ng=12
 vmb smb 0 0.3
 xmbs dmbs vbs 0 0 sg13_lv_nmos w=30u l=1u ng=6

@@ -11,10 +11,12 @@ xmr rs rg sr vss sg13_lv_nmos w=16u l=1u ng=8            $ eight 2 um units at 1
 xsr sr en vss vss sg13_lv_nmos w=8u l=0.13u ng=2         $ same drop per unit as the sink switches
 
 * vbp line
-xpd vbp vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1          $ Mfs copy, one 5 um finger at 13.75 uA
-xnkc vbp iref nkc vss sg13_lv_nmos w=22u l=1u ng=11      $ cascode of the sink
-xnk nkc rg nk vss sg13_lv_nmos w=22u l=1u ng=11          $ 11 units for 13.75 uA
-xsnk nk en vss vss sg13_lv_nmos w=11u l=0.13u ng=2       $ stacks the sink off against the vbp clamp
+* The vbp and vbs lines run at 7.5 uA, which pays for most of the feedback leg's extra
+* current. Their noise reaches no signal node through the 150k and 2 pF gate filters.
+xpd vbp vbp vdd vdd sg13_lv_pmos w=2.72u l=1u ng=1       $ Mfs copy at 7.5 uA, Mfs's current density
+xnkc vbp iref nkc vss sg13_lv_nmos w=12u l=1u ng=6       $ cascode of the sink
+xnk nkc rg nk vss sg13_lv_nmos w=12u l=1u ng=6           $ 6 units for 7.5 uA
+xsnk nk en vss vss sg13_lv_nmos w=6u l=0.13u ng=1        $ stacks the sink off against the vbp clamp
 
 * vbp boost
 xpdb pdb vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2        $ two more Mfs fingers
@@ -40,8 +42,8 @@ xtdn dnb fs vbn vss sg13_lv_nmos w=32u l=0.13u ng=8      $ 1k at ss_cold keeps t
 xtdp dnb fsb vbn vdd sg13_lv_pmos w=32u l=0.13u ng=8
 
 * vbs line
-xps vbs vbp vdd vdd sg13_lv_pmos w=5u l=1u ng=1          $ 13.75 uA, 1:1 with the vbp diode
-xds vbs vbs vss vss sg13_lv_nmos w=5u l=1u ng=1          $ Mbs copy, one 5 um finger
+xps vbs vbp vdd vdd sg13_lv_pmos w=2.72u l=1u ng=1       $ 7.5 uA, 1:1 with the vbp diode
+xds vbs vbs vss vss sg13_lv_nmos w=3u l=1u ng=1          $ Mbs copy, 3 um for the narrow finger's width loss
 
 * vbs boost
 xpsb psb vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2        $ 27.5 uA

@@ -26,8 +26,11 @@ xrp gp d vss rhigh w=0.5u l=46u            $ Mp diode-connected at DC
 xro d out vss rppd w=2u l=0.6u             $ about 100 Ohm, small beside the buffer's input
 
 * feedback follower
-xmf vss gf x x sg13_lv_pmos w=80u l=0.13u ng=16        $ gf near 1.5 mS at 70 uA, bulk on its source
-xmfs x gfs vdd vdd sg13_lv_pmos w=25u l=1u ng=5        $ 69 uA from vbp, long channel for little noise at the input
+* The matched input's current (200 uA peak at -30 dBm) flows through Mf. At 70 uA and
+* gm/Id near 22 it cut off on every cycle and the input node rectified, so Mf now runs
+* at 124 uA in moderate inversion, narrow enough to keep gf, and the input P1dB rises.
+xmf vss gf x x sg13_lv_pmos w=12u l=0.13u ng=3         $ gf near 1.4 mS at 124 uA, gm/Id near 11, bulk on its source
+xmfs x gfs vdd vdd sg13_lv_pmos w=45u l=1u ng=9        $ 124 uA from vbp, long channel for little noise at the input
 xcf gf d cap_cmim w=32u l=32u              $ 1.5 pF, 13x the Mf gate
 xrf gf vbf vss rhigh w=0.5u l=46u          $ Mf gate on the low vbf line
 
@@ -39,8 +42,8 @@ xcfs gfs vdd cap_cmim w=37u l=37u          $ 2 pF, bottom plate on vdd
 * The input node carries about 30 pC at wake-up (pin capacitor and the gate capacitors' far
 * plates), more than Mfs alone moves within fs. The legs copy Mfs and Mf at their density,
 * so the node sits at its final level during fs and nothing steps when fs falls.
-xmfsb x gfsb vdd vdd sg13_lv_pmos w=50u l=1u ng=10     $ 2x Mfs, 140 uA during fs
-xmfb vss gfb x x sg13_lv_pmos w=160u l=0.13u ng=32     $ 2x Mf, bulk on its source as Mf's
+xmfsb x gfsb vdd vdd sg13_lv_pmos w=45u l=1u ng=9      $ 1x Mfs, 124 uA more during fs
+xmfb vss gfb x x sg13_lv_pmos w=12u l=0.13u ng=3       $ 1x Mf, bulk on its source as Mf's
 xsfsb1 gfsb fs vbp vss sg13_lv_nmos w=2u l=0.13u       $ leg gates on the lines during fs
 xsfsb2 gfsb fsb vbp vdd sg13_lv_pmos w=2u l=0.13u
 xsfb1 gfb fs vbf vss sg13_lv_nmos w=2u l=0.13u

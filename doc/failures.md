@@ -30,7 +30,12 @@ Running the sequencer's transient a second time in one deck (alterparam, reset, 
 With the clock gate and clear written as continuous assignments, every flop stayed unknown when enable was low from power-up, because the clear's first value was set before the flops waited on it. The gate and clear are now in an always_comb block, which runs once at time zero.
 
 ## Bias generator over its current budget
-The bias generator draws 62 uA settled, against 25 uA in the plan. One 5 um finger a line at each device's density already takes 10 to 15 uA, and narrower fingers break the mirror ratio (1 um fingers gave Mn 828 uA). It is kept for now. The chain still meets the power row at tt with 7% margin.
+The bias generator drew 62 uA settled, against 25 uA in the plan. One 5 um finger a line at each device's density already takes 10 to 15 uA, and narrower fingers break the mirror ratio (1 um fingers gave Mn 828 uA, and a 2.5 um vbn diode at half the line current raised the stack current by 20%). The vbp and vbs lines now run at 7.5 uA with 2.72 to 3 um fingers at l = 1 um, where the narrow-finger error is small, and the generator draws 49 uA. The vbn line keeps its 5 um finger at l = 0.13 um.
+
+## Feedback follower cut off at -30 dBm
+With a 403 MHz tone at -30 dBm of available power, the gain fell 0.90 dB at tt against the -50 dBm gain once settled, and the envelope dipped 2.8 dB in the first microseconds while the stack output's average moved 169 mV (compress bench, schematic). The matched input's current, 200 uA peak, flows through the follower Mf, which ran at 70 uA with gm/Id near 22, so Mf cut off on every cycle and the input node rectified by 86 mV. The self-biased gates then took microseconds to re-centre the stack.
+
+Attempt 1 raised the leg to 124 uA and narrowed Mf from 80 um to 12 um, so that gf stays near 1.4 mS at gm/Id near 11. The headroom was worked by hand at ss_cold first. Mf's source-gate voltage grows by about 0.15 V, so the input node rises to near 0.79 V above the 0.15 V vbf line, and Mfs keeps about 0.29 V of source-drain voltage at 1.08 V against a saturation voltage of 0.15 to 0.2 V at l = 1 um. A class-AB leg with an NMOS follower from vdd was not tried, because its gate would need near 1.25 V at ss_cold. The extra 55 uA is paid mostly by the vbp and vbs lines of the bias generator, which now run at 7.5 uA instead of 13.75 uA. Their diodes have narrower fingers, and the NMOS vbs diode is drawn 3 um wide instead of 2.72 um, because a 2.72 um finger put Mbs at 94 uA instead of 83 uA. The boost legs now copy Mfs and Mf once. At tt the gain drop is 0.48 dB, the dip 1.10 dB and the stack's excursion 96 mV, and the chain draws 0.957 mW at its operating point (ac bench).
 
 ## Checked and sound: rhigh thermal noise
 A plain .noise deck with one rhigh resistor (w = 0.5 um, l = 46 um, 149.3 kOhm at tt) gave 49.74 nV/sqrt(Hz), against 49.75 nV/sqrt(Hz) for 4kTR at 27 C. The kit's r3_cmc resistors make thermal noise as expected.
