@@ -23,20 +23,8 @@ cl out 0 0.3p
 op
 noise v(out) vs lin 11 401e6 406e6 1
 setplot noise1
-let onoise_mn = onoise_n.xdut.xcore.xmn.nsg13_lv_nmos
-let onoise_mp = onoise_n.xdut.xcore.xmp.nsg13_lv_pmos
-let onoise_mf = onoise_n.xdut.xcore.xmf.nsg13_lv_pmos
-let onoise_mfs = onoise_n.xdut.xcore.xmfs.nsg13_lv_pmos
-let onoise_mb = onoise_n.xdut.xbuf.xmb.nsg13_lv_nmos
-let onoise_mbs = onoise_n.xdut.xbuf.xmbs.nsg13_lv_nmos
-let onoise_rn = onoise_n.xdut.xcore.xrn.nr1
-let onoise_rp = onoise_n.xdut.xcore.xrp.nr1
-let onoise_rf = onoise_n.xdut.xcore.xrf.nr1
-let onoise_rin = onoise_n.xdut.xcore.xrin.nr1
-let onoise_ro = onoise_n.xdut.xcore.xro.nr1
-let onoise_rb = onoise_n.xdut.xbuf.xrb.nr1
 set wr_vecnames
 set wr_singlescale
-wrdata noise.txt onoise_spectrum inoise_spectrum onoise_mn onoise_mp onoise_mf onoise_mfs onoise_mb onoise_mbs onoise_rn onoise_rp onoise_rf onoise_rin onoise_ro onoise_rb
+wrdata noise.txt onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -11,7 +11,7 @@ vfs fs_d 0 0
 * core and its bias
 xctrl en_d fs_d en enb fs fsb vdd 0 ctrl_buf
 xbias iref en enb fs fsb vbn vbp vbf vbb vbs vdd 0 bias_gen
-xcore in out vbn vbp vbf fs fsb enb vdd 0 lna_core
+xcore in out vbn vbp vbf fs fsb en enb vdd 0 lna_core
 
 * port 1 at the pin, port 2 at the stack output
 * Port 2 is AC-coupled so that its termination leaves the stack's DC level alone.

@@ -62,6 +62,15 @@ meas tran x_fall find v(xdut.xcore.x) when v(xdut.fs)=$&half fall=1 td=0.5u
 meas tran x_final avg v(xdut.xcore.x) from=6.5u to=7u
 let settle_x_mv = (x_fall - x_final) * 1000
 print err_gn_mv err_gp_mv err_gf_mv err_gfs_mv err_gb_mv err_gbs_mv
+
+* largest gate error, which stands for the switches' on-resistance at each node's level
+let err_gate_max_mv = abs(err_gn_mv)
+foreach error err_gp_mv err_gf_mv err_gfs_mv err_gb_mv err_gbs_mv
+  if abs($error) > err_gate_max_mv
+    let err_gate_max_mv = abs($error)
+  end
+end
+print err_gate_max_mv
 print settle_gn_mv settle_gp_mv settle_gf_mv settle_gfs_mv settle_gb_mv settle_gbs_mv settle_x_mv
 
 * waveforms for the post script

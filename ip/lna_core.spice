@@ -1,5 +1,5 @@
 * micwake LNA core: current-reuse driver with source-follower shunt feedback
-.subckt lna_core in out vbn vbp vbf fs fsb enb vdd vss
+.subckt lna_core in out vbn vbp vbf fs fsb en enb vdd vss
 
 * pin DC block
 * The pin sits at 0 V and the input node near 0.6 V. The series capacitor also cancels
@@ -61,9 +61,14 @@ xsf2 gf fsb vbf vdd sg13_lv_pmos w=5u l=0.13u
 xss1 gfs fs vbp vss sg13_lv_nmos w=5u l=0.13u      $ Mfs gate to vbp, PMOS half alone near vdd
 xss2 gfs fsb vbp vdd sg13_lv_pmos w=5u l=0.13u
 
-* power-down clamp
-* The Mn gate would follow its clamped line only through 150k onto 10 pF, which keeps Mn
-* on for microseconds after enable falls. The clamp empties it in about 0.1 us.
+* power-down clamps
+* The Mn and Mp gates would follow their lines only through 150k onto 10 and 15 pF, and
+* Mp's own current holds its gate low through xrp, so both stayed on for microseconds
+* after enable fell. The input node is clamped too: left to fall through Mf alone, it
+* pulled microamps from vdd through the Mp gate's 15 pF for microseconds. The clamps
+* empty all three nodes in about 0.1 us.
 xcgn gn enb vss vss sg13_lv_nmos w=1u l=0.13u
+xcgp gp en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcx x enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 .ends lna_core
