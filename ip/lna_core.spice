@@ -54,8 +54,8 @@ xofb gfb fs vdd vdd sg13_lv_pmos w=1u l=0.13u
 * fast-settle switches
 xsn1 gn fs vbn vss sg13_lv_nmos w=15u l=0.13u ng=3 $ Mn gate to vbn, both halves near threshold at ss_cold
 xsn2 gn fsb vbn vdd sg13_lv_pmos w=15u l=0.13u ng=3
-xsp1 gp fs d vss sg13_lv_nmos w=15u l=0.13u ng=3   $ Mp gate to the stack output, 15 pC to move
-xsp2 gp fsb d vdd sg13_lv_pmos w=15u l=0.13u ng=3
+xsp1 gp fs d vss sg13_lv_nmos w=20u l=0.13u ng=4   $ Mp gate to the stack output, 15 pC to move
+xsp2 gp fsb d vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xsf1 gf fs vbf vss sg13_lv_nmos w=5u l=0.13u       $ Mf gate to vbf, NMOS half alone near vss
 xsf2 gf fsb vbf vdd sg13_lv_pmos w=5u l=0.13u
 xss1 gfs fs vbp vss sg13_lv_nmos w=5u l=0.13u      $ Mfs gate to vbp, PMOS half alone near vdd
@@ -66,9 +66,11 @@ xss2 gfs fsb vbp vdd sg13_lv_pmos w=5u l=0.13u
 * Mp's own current holds its gate low through xrp, so both stayed on for microseconds
 * after enable fell. The input node is clamped too: left to fall through Mf alone, it
 * pulled microamps from vdd through the Mp gate's 15 pF for microseconds. The clamps
-* empty all three nodes in about 0.1 us.
+* empty the nodes in about 0.1 us.
 xcgn gn enb vss vss sg13_lv_nmos w=1u l=0.13u
 xcgp gp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xcx x enb vss vss sg13_lv_nmos w=1u l=0.13u
+xcgfs gfs en vdd vdd sg13_lv_pmos w=1u l=0.13u   $ Mfs off at once, not through its gate filter
+xcd d en vdd vdd sg13_lv_pmos w=1u l=0.13u       $ the stack output to the Mp gate's level, else xrp charges it for a microsecond
 
 .ends lna_core
