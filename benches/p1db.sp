@@ -8,7 +8,7 @@ iref vdd iref 10u
 ven en_d 0 {vddd}
 vfs fs_d 0 0
 
-* 403 MHz from a 50 Ohm port, 5 dB steps held 10 us each
+* 403 MHz from a 50 Ohm port, 5 dB steps held 10 us each (the run length below follows hold)
 * Each step lands on a whole number of periods and takes one period to ramp.
 .param freq=403e6 hold={4030 / freq} ramp={1 / freq}
 .func voc(dbm) {0.02 * pow(10, (dbm + 30) / 20)}
@@ -30,7 +30,7 @@ cl out 0 0.3p
 
 .control
 save v(src) v(in) v(out)
-tran 0.1n {7 * hold} 0 0.1n
+tran 0.1n 70u 0 0.1n
 let vsrc = v(src)
 let vin = v(in)
 let vout = v(out)

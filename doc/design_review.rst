@@ -26,12 +26,12 @@ The plan was read against the specification before any circuit existed, by revie
      - NF budget without the device temperature, the feedback factor, the gate dividers and the buffer term: 6.2 to 7.0 dB at ss_hot.
      - serious
      - Gate capacitors 13 times the Miller-loaded gate capacitance (dividers 0.92 to 0.96), a stack near 500 uA at tt, and a wide Mp, because PSP gives the PMOS a noise factor near 1.3.
-     - noise bench at every corner with each device's share printed; 5.56 dB at ss_hot
+     - noise bench at every corner, totals only; 5.56 dB at ss_hot with the extracted core. Each device's share is printed by the noise_shares bench on the schematic.
    * - 4
      - Mfs and Mbs mirrored straight from the bias lines carry the lines' noise to the input and output.
      - serious
      - 150 kOhm and 2 pF filters on the Mfs and Mbs gates, shorted by fs and clamped in power-down. Long-channel Mfs and Mbs.
-     - noise bench, share_mfs and share_mbs (0.04 and 0.05 at tt, against F - 1 of 2.0)
+     - noise_shares bench on the schematic, share_mfs and share_mbs (0.073 and 0.043 at tt after the feedback repair, against F - 1 of 1.94)
    * - 5
      - A 290 K source made with an instance temp reads 0.3 dB low in ngspice 45.
      - serious
@@ -41,17 +41,17 @@ The plan was read against the specification before any circuit existed, by revie
      - Gain at ss_hot with no margin, from the gate dividers, Miller loading and the buffer's body effect.
      - serious
      - Larger gate capacitors and a buffer with gmb counted.
-     - ac bench printing the stack gain, buffer loss and both gate ratios; gain 18.5 dB at ss_hot
+     - ac bench printing the stack gain, buffer loss and both gate ratios; gain 18.0 dB at ss_hot with the extracted core
    * - 7
      - S11 at ss_hot at the -8 dB limit, with gf sized from the DC stack gain.
      - moderate
-     - gf set from the in-band gain for 50 Ohm at tt (70 uA in Mf), and the pin capacitor sized against the inductive part.
-     - ac bench printing Re and Im of Yin; S11 -17 dB at ss_hot. The crossing with bcs passives is open.
+     - gf set from the in-band gain for 50 Ohm at tt, and the pin capacitor sized against the inductive part. After the feedback repair Mf is narrower and carries 124 uA at the same gf.
+     - ac bench printing Re and Im of Yin; S11 -12.3 dB at ss_hot with the extracted core. The crossing with bcs passives is in ``doc/crossings.md``.
    * - 8
      - The transmission gate at the vbn level barely conducts at ss_cold and 1.08 V.
      - serious
-     - Confirmed: with 5 um halves the Mn and Mp gates were 23 mV and 78 mV off their lines as fs fell at ss_cold. Both gates now have 15 um halves.
-     - wake bench at ss_cold, err_gn_mv and err_gp_mv (under 3 mV). A separate switch bench is open.
+     - Confirmed: with 5 um halves the Mn and Mp gates were 23 mV and 78 mV off their lines as fs fell at ss_cold. The Mn gate switch now has 15 um halves and the Mp gate switch 20 um.
+     - Row fast_settle_gate_error: the wake bench's largest gate error against its line just before fs falls, at every corner, stands for the switches' on-resistance at each node's own level (9.8 mV at ss_cold, limit 20 mV). No separate on-resistance bench was built.
    * - 9
      - 5 uA a line cannot move the buffer's coupling capacitor within the pulse.
      - moderate
@@ -66,7 +66,7 @@ The plan was read against the specification before any circuit existed, by revie
      - The Mf gate returned to vss is pumped by large swings.
      - moderate
      - The Mf gate returns to vbf (0.15 V at tt).
-     - open: the ff_hot blocker transient is not built
+     - blocker bench at ff_hot (``make blocker``, outside CI): the Mf gate's average moves 153 mV during a 1 us tone at -15 dBm, and the gain is back within 1 dB 0.38 us after it ends (extracted core)
    * - 12
      - The internal input node must also settle within fs.
      - moderate
@@ -81,4 +81,55 @@ The plan was read against the specification before any circuit existed, by revie
      - The wake bench started from discharged nodes, while a real power-down leaves the Mp gate near vdd, so the slowest node was never tested.
      - serious
      - The wake and pd benches start from the solved operating point with enable low, the reference off and the clamps on, with no zeroed nodes or uic.
-     - wake bench, v_gp_start (1.16 V at tt, 1.05 V at ss) and the wake_up row
+     - wake bench, v_gp_start and the wake_up row. Since the power-down clamps the Mp gate sits at vdd, within 1.6 mV (row wake_start_state).
+
+Review of the first landing
+---------------------------
+
+The first landing was read again as netlists and waveforms, and rerun on its own netlists. Its findings and the two that changed the next pieces of work are below. Figures are from the whole ``signoff run`` of the last CI run with the extracted core, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - A 403 MHz tone at -30 dBm dropped the settled gain 0.90 dB against -50 dBm at tt, the envelope dipped 2.8 dB first and the stack output's average moved 169 mV. Two tones at -40 dBm gave IIP3 near -26 dBm. Mf carried the 200 uA peak input current at a 70 uA bias and cut off on every cycle, so the input node rectified.
+     - serious
+     - Mf at 124 uA and gm/Id near 11, with gf kept near 1.4 mS by a narrower device. The extra current is paid by the vbp and vbs lines of the bias generator, which now run at 7.5 uA. The headroom was worked by hand at ss_cold first.
+     - Row compression_30dbm, compress bench at every corner: 0.47 dB at worst (tt), with the onset dip and each bias node's shift printed. Stretch row tones_iip3: -19.4 dBm at tt. ``make p1db`` and ``make blocker`` outside CI.
+   * - R2
+     - After a wake-up at ff_hot the supply current stayed above 1 uA for microseconds after enable fell. The pd bench starts from the solved power-down state and never saw it.
+     - minor
+     - See R8.
+     - See R8.
+   * - R5
+     - The noise bench named core devices for its shares, which the flat, renumbered extracted core voids.
+     - serious
+     - The noise bench reads nets and totals only. The shares moved to the noise_shares bench, which has no row and runs with ``--schematic``.
+     - noise row at every corner on the extracted core; the two benches give the same NF on the schematic (4.688 dB at tt)
+   * - R6
+     - A class-AB leg with an NMOS follower from vdd needs its gate near 1.25 V at ss_cold.
+     - serious
+     - Not tried. The leg's current was raised instead, after a hand check of Mfs's source-drain headroom at ss_cold (about 0.29 V against 0.15 to 0.2 V needed).
+     - compress bench at every corner, ss_cold included (0.28 to 0.47 dB over the five corners)
+   * - R7
+     - A compression figure read in the first microsecond is not settled, and settled tone sweeps in every corner would fill CI.
+     - serious
+     - One settled tone at -30 dBm is the row, read over the last microsecond of a 10 us run with the gain of the microsecond before printed beside it (drift_db). The sweep is a make target, and the two-tone run is one stretch row at tt. The model's own large-signal bench comes with the model.
+     - compress bench. drift_db is under 0.02 dB at tt and the ff corners, but the ss corners were still moving in the last microsecond (-0.08 dB at ss_cold, -0.10 dB at ss_hot, where the gate time constants are longest). At a 2.3 us time constant the ss_hot drop could grow by about 0.2 dB more, to about 0.55 dB, inside the 1 dB row. model_tones is open.
+   * - R8
+     - Power-down entry is a mode change: several microseconds above 1 uA after each burst.
+     - serious
+     - The core clamps the Mn gate to vss, the Mp gate, the Mfs gate and the stack output to vdd, and the input node to vss while enable is low. Clamping only the Mn gate, then the Mn and Mp gates, left 3.4 uA and 2.1 uA at tt.
+     - Row power_down_entry, pd_entry bench at every corner: 0.38 uA at worst (ff_hot), limit 1 uA
+   * - R9
+     - Three instructions could not be carried out as written: typical sequencer power from the flow, a passive crossing kept as a row, and crossings on the core's schematic once its wire loads were gone.
+     - moderate
+     - The passive crossings are recorded in ``doc/crossings.md``, not kept as rows, because the corners are locked. The crossings were run on the schematic before drawing and again with the extracted core. The sequencer's power from a transistor run at tt comes with the synthesised sequencer.
+     - ``make crossings``; the sequencer's supply stays in ``signoff/pending``
+

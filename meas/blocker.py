@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import cli, wrdata
-from meas.compress import amplitude_between, cycle_average
+from meas.compress import amplitude_between, shift_from
 from meas.wake import WINDOW_CYCLES, envelope, resample
 
 REFERENCE_SPAN = 200e-9
@@ -42,9 +42,7 @@ def measure(directory, freq, start, stop):
 
     # Each node's cycle average against its level before the blocker
     for column, node in NODES.items():
-        centers, mean = cycle_average(grid, signals[column], freq)
-        level = mean[(centers >= before[0]) & (centers < before[1])].mean()
-        moved = mean[centers >= start] - level
+        _, moved = shift_from(grid, signals[column], freq, start, REFERENCE_SPAN)
         figures[f"{node}_shift_mv"] = moved[np.argmax(abs(moved))] * 1000
     return figures
 

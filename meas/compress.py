@@ -21,6 +21,13 @@ def cycle_average(grid, signal, freq):
     return grid[width // 2:width // 2 + len(mean)], mean
 
 
+def shift_from(grid, signal, freq, start, span):
+    """Cycle average from start on against its mean over span before it, with the window centers."""
+    centers, mean = cycle_average(grid, signal, freq)
+    level = mean[(centers >= start - span) & (centers < start)].mean()
+    return centers[centers >= start], mean[centers >= start] - level
+
+
 def amplitude_between(grid, signal, freq, start, stop):
     inside = (grid >= start) & (grid <= stop)
     return tone_amplitude(grid[inside], signal[inside], freq, stop - start)
@@ -74,11 +81,9 @@ def measure(directory, freq, step, small_dbm, large_dbm):
 
     # Each bias node's cycle average against its level before the step
     for column, node in NODES.items():
-        centers, mean = cycle_average(grid, signals[column], freq)
-        before = mean[(centers >= step - SMALL_SPAN) & (centers < step)].mean()
-        moved = mean[centers >= step] - before
+        centers, moved = shift_from(grid, signals[column], freq, step, SMALL_SPAN)
         figures[f"{node}_shift_mv"] = moved[np.argmax(abs(moved))] * 1000
-        figures[f"{node}_settled_shift_mv"] = moved[centers[centers >= step] >= grid[-1] - SETTLED_SPAN].mean() * 1000
+        figures[f"{node}_settled_shift_mv"] = moved[centers >= grid[-1] - SETTLED_SPAN].mean() * 1000
     return figures
 
 
