@@ -30,11 +30,13 @@ demo: build
 wake-nofs: build
 	$(SIGNOFF) sim $(CONFIG) wake_nofs --corner $(CORNER) --out build/signoff/wake_nofs
 
-# shortest benches at the corner crossings, outside CI; CROSSINGS_JOBS=4 on an idle machine
+# shortest benches at the corner crossings, outside CI; CROSSINGS_JOBS=4 on an idle machine,
+# COMPARE=folder of an earlier crossings run, and the p1db and blocker runs recorded when present
 CROSSINGS_JOBS ?= 2
 .PHONY: crossings
 crossings: build
-	python3 crossings/report.py --jobs $(CROSSINGS_JOBS) $(if $(SCHEMATIC),--schematic) $(if $(CROSSINGS_OUT),--out $(CROSSINGS_OUT))
+	python3 crossings/report.py --jobs $(CROSSINGS_JOBS) $(if $(SCHEMATIC),--schematic) $(if $(CROSSINGS_OUT),--out $(CROSSINGS_OUT)) \
+	  $(if $(COMPARE),--compare $(COMPARE)) $(if $(wildcard build/signoff/p1db build/signoff/blocker),--large-signal $(wildcard build/signoff/p1db build/signoff/blocker))
 
 # large-signal records, outside CI: gain against input power at tt, blocker at ff_hot
 .PHONY: p1db blocker

@@ -133,3 +133,38 @@ The first landing was read again as netlists and waveforms, and rerun on its own
      - The passive crossings are recorded in ``doc/crossings.md``, not kept as rows, because the corners are locked. The crossings were run on the schematic before drawing and again with the extracted core. The sequencer's power from a transistor run at tt comes with the synthesised sequencer.
      - ``make crossings``; the sequencer's supply stays in ``signoff/pending``
 
+Corner crossings
+----------------
+
+The shortest benches were run at five crossings outside the locked corners, on the schematic before the core was drawn and again with the extracted core (``doc/crossings.md``, ``make crossings``). No row that binds at a crossing was missed on either netlist. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - At fs (1.2 V, 27 C) the Mp gate sat 102 mV below vdd before enable, against the 100 mV row, on the netlist before the power-down clamps.
+     - minor
+     - The Mp gate clamp of R8 holds it at vdd in power-down, now within 1.6 mV at every crossing.
+     - wake bench at the crossings, gp_start_drop_mv; row wake_start_state at the corners
+   * - C2
+     - The stack output sits at 0.949 V at ff_hot and 0.906 V at ff_cold (0.900 to 0.915 V over 30 mismatch samples), above the 0.85 V window that the mismatch row holds at tt.
+     - minor
+     - None. The level follows vdd less Mp's source-gate voltage, and both stack devices keep at least 0.37 V. The row binds at tt, so the case stays listed in ``signoff/pending``.
+     - ac bench at ff_hot and ff_cold in CI; mismatch samples at ff_cold in the crossings
+   * - C3
+     - Active power is 1.15 mW at ff with 1.32 V, 0 C and wcs passives.
+     - minor
+     - None. The specification sets the power row at tt only (0.961 mW). Listed in ``signoff/pending``.
+     - wake bench at the crossings
+   * - C4
+     - S11 with the extracted core is worst at ss_hot under mismatch: -10.6 dB in 30 samples, against -8 dB. On the schematic it was -13.7 dB.
+     - minor
+     - None needed yet; it is the row with the least margin under mismatch.
+     - ac bench, 30 samples at ss_hot in the crossings
+
