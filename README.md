@@ -78,7 +78,7 @@ The test command is `make test`. It draws the core, runs the pytest cases of the
 | `make blocker` | the -15 dBm blocker transient at ff_hot; outside CI |
 | `make wake-nofs` | the wake bench with fs held low; outside CI |
 
-The last full CI run (`.ci/run` on a clean clone with an empty HOME) took 9.4 minutes on 8 cores, 52 minutes of CPU time. Most of it is the wake, compress and tones benches at the five corners, with the extracted core.
+The last full CI run (`.ci/run` on a clean clone with an empty HOME) took 9.4 minutes on 8 cores, 52 minutes of CPU time.
 
 ## Layout of the project
 
