@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit existed, by reviewers who had no part in it. Each finding below was worked by hand and came with a failing case. A second reading added case S1. The last column names the bench or run that now shows the case, and "open" marks what is not built yet (each such item is in ``signoff/pending``). Its figures are from the transistor schematics, in the whole ``signoff run`` of the last CI run, unless the row names another run.
+The plan was read against the specification before any circuit existed, by reviewers who had no part in it. Each finding below was worked by hand and came with a failing case. A second reading added case S1. The last column names the bench or run that now shows the case, and "open" marks what is not built yet (each such item is in ``signoff/pending``). Its figures are from the whole ``signoff run`` of the last CI run, with the LNA core extracted from its layout and the other blocks from their schematics, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was read against the specification before any circuit existed, by revie
      - CI time of 40 to 70 CPU minutes.
      - moderate
      - One wake run a corner of about 1.5 minutes; faults will be aimed at the short benches.
-     - last full CI run: 2.1 minutes on 8 cores (no faults yet)
+     - last full CI run: 9.4 minutes on 8 cores and 52 CPU minutes, with both configurations and the two planted faults so far
    * - S1
      - The wake bench started from discharged nodes, while a real power-down leaves the Mp gate near vdd, so the slowest node was never tested.
      - serious

@@ -67,9 +67,9 @@ xss2 gfs fsb vbp vdd sg13_lv_pmos w=5u l=0.13u
 * after enable fell. The input node is clamped too: left to fall through Mf alone, it
 * pulled microamps from vdd through the Mp gate's 15 pF for microseconds. The clamps
 * empty the nodes in about 0.1 us.
-xcgn gn enb vss vss sg13_lv_nmos w=1u l=0.13u
+xcgn gn enb vss vss sg13_lv_nmos w=1u l=0.13u     $ full vdd on every clamp gate, so minimum size
 xcgp gp en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcx x enb vss vss sg13_lv_nmos w=1u l=0.13u
+xcx x enb vss vss sg13_lv_nmos w=1u l=0.13u       $ a few fF on the input node
 xcgfs gfs en vdd vdd sg13_lv_pmos w=1u l=0.13u   $ Mfs off at once, not through its gate filter
 xcd d en vdd vdd sg13_lv_pmos w=1u l=0.13u       $ the stack output to the Mp gate's level, else xrp charges it for a microsecond
 

@@ -13,7 +13,7 @@ SETTLED_SPAN = 1e-6
 NODES = {"vstack": "stack", "vx": "x", "vgf": "gf", "vgn": "gn", "vgp": "gp"}
 
 
-def cycle_average(grid, signal, freq):
+def cycle_average(grid, signal):
     """Mean over one whole period, sliding, with the times of the window centers."""
     width = SAMPLES_PER_CYCLE
     total = np.concatenate(([0], np.cumsum(signal)))
@@ -23,7 +23,7 @@ def cycle_average(grid, signal, freq):
 
 def shift_from(grid, signal, freq, start, span):
     """Cycle average from start on against its mean over span before it, with the window centers."""
-    centers, mean = cycle_average(grid, signal, freq)
+    centers, mean = cycle_average(grid, signal)
     level = mean[(centers >= start - span) & (centers < start)].mean()
     return centers[centers >= start], mean[centers >= start] - level
 

@@ -35,13 +35,16 @@ The bias generator drew 62 uA settled, against 25 uA in the plan. One 5 um finge
 ## Feedback follower cut off at -30 dBm
 With a 403 MHz tone at -30 dBm of available power, the gain fell 0.90 dB at tt against the -50 dBm gain once settled, and the envelope dipped 2.8 dB in the first microseconds while the stack output's average moved 169 mV (compress bench, schematic). The matched input's current, 200 uA peak, flows through the follower Mf, which ran at 70 uA with gm/Id near 22, so Mf cut off on every cycle and the input node rectified by 86 mV. The self-biased gates then took microseconds to re-centre the stack.
 
-Attempt 1 raised the leg to 124 uA and narrowed Mf from 80 um to 12 um, so that gf stays near 1.4 mS at gm/Id near 11. The headroom was worked by hand at ss_cold first. Mf's source-gate voltage grows by about 0.15 V, so the input node rises to near 0.79 V above the 0.15 V vbf line, and Mfs keeps about 0.29 V of source-drain voltage at 1.08 V against a saturation voltage of 0.15 to 0.2 V at l = 1 um. A class-AB leg with an NMOS follower from vdd was not tried, because its gate would need near 1.25 V at ss_cold. The extra 55 uA is paid mostly by the vbp and vbs lines of the bias generator, which now run at 7.5 uA instead of 13.75 uA. Their diodes have narrower fingers, and the NMOS vbs diode is drawn 3 um wide instead of 2.72 um, because a 2.72 um finger put Mbs at 94 uA instead of 83 uA. The boost legs now copy Mfs and Mf once. At tt the gain drop is 0.48 dB, the dip 1.10 dB and the stack's excursion 96 mV, and the chain draws 0.957 mW at its operating point (ac bench).
+Attempt 1 raised the leg to 124 uA and narrowed Mf from 80 um to 12 um, so that gf stays near 1.4 mS at gm/Id near 11. The headroom was worked by hand at ss_cold first. Mf's source-gate voltage grows by about 0.15 V, so the input node rises to near 0.79 V above the 0.15 V vbf line, and Mfs keeps about 0.29 V of source-drain voltage at 1.08 V against a saturation voltage of 0.15 to 0.2 V at l = 1 um. A class-AB leg with an NMOS follower from vdd was not tried, because its gate would need near 1.25 V at ss_cold. The extra 55 uA is paid mostly by the vbp and vbs lines of the bias generator, which now run at 7.5 uA instead of 13.75 uA. Their diodes have narrower fingers, and the NMOS vbs diode is drawn 3 um wide instead of 2.72 um, because a 2.72 um finger put Mbs at 94 uA instead of 83 uA. The boost legs now copy Mfs and Mf once. At tt the gain drop is 0.48 dB, the dip 1.10 dB and the stack's excursion 96 mV (compress bench, schematic), and the chain draws 0.957 mW at its operating point (ac bench, schematic).
 
 ## Slow power-down entry
 After a wake-up, the chain drew 3.4 uA at tt and 3.9 uA at ff_hot from 1.0 to 1.2 us after enable fell (pd_entry bench, schematic), against 1 uA. The pd bench never saw it, because it starts from the solved power-down state. A clamp on the Mn gate alone was not enough. Mp stayed on, because its gate keeps the charge of its 15 pF coupling capacitor and returns to vdd only through xrp, which carries Mp's own current. With a clamp on the Mp gate as well, the current fell only to 2.1 uA at tt. The input node then discharged through Mf alone, slowly, and every volt a microsecond it fell drew 15 uA from vdd through the Mp gate's capacitor and clamp. With the input node clamped too, 0.51 uA remained at tt but 0.80 uA at ss_cold, where the Mfs gate still rose through its 150 kOhm filter and xrp kept charging the stack output from the clamped Mp gate. The core now clamps the Mn gate, the Mp gate, the input node, the Mfs gate and the stack output in power-down. The current 1 us after enable falls is 0.38 uA at worst (ff_hot), and 0.03 to 0.2 uA at the other corners (whole signoff run with the extracted core).
 
 ## Mp gate error grew with the clamps
 After the Mp gate and input node clamps were added, the Mp gate stood 15.9 mV off the stack output just before fs fell at ss_cold (wake bench, schematic), against the 20 mV row, where it had been 7 mV. The cause was not traced further. The switch still carries the gate capacitor's current from the stack output then, and a wider switch shows it: the gate reached the same level, and the output moved less. The Mp gate switch now has 20 um halves instead of 15 um, and the error is 9.8 mV at ss_cold.
+
+## P1dB sweep run never started
+The first P1dB deck wrote its run length as an expression in braces on the tran line of its control block, which ngspice does not evaluate there, so the transient was refused ("unknown parameter on .tran") and the run gave no figures. The length is now written out (70 us, seven levels of 10 us), with a comment that it follows the hold parameter.
 
 ## Checked and sound: rhigh thermal noise
 A plain .noise deck with one rhigh resistor (w = 0.5 um, l = 46 um, 149.3 kOhm at tt) gave 49.74 nV/sqrt(Hz), against 49.75 nV/sqrt(Hz) for 4kTR at 27 C. The kit's r3_cmc resistors make thermal noise as expected.
