@@ -8,14 +8,47 @@ export OPENBLAS_NUM_THREADS := 1
 
 all: build
 
-build: build/logic/micwake_seq.vvp layout
+# Python packages of the measurement code, the model bench and the layout script
+.PHONY: python-packages
+python-packages: build/python-packages.stamp
+
+build/python-packages.stamp: requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
+build: build/python-packages.stamp build/logic/micwake_seq.vvp build/logic/micwake_seq_cells.spice build/model/micwake.osdi layout
 
 build/logic/micwake_seq.vvp: logic/micwake_seq.sv logic/build.sh
 	bash logic/build.sh
 
-test: build pytest signoff
+# synthesised sequencer, and the same netlist on the kit's standard cells
+build/logic/micwake_seq_synth.v: logic/micwake_seq.sv logic/flow.sh logic/flow/config.mk logic/flow/constraint.sdc
+	bash logic/flow.sh synth
 
-pytest:
+build/logic/micwake_seq_cells.spice: build/logic/micwake_seq_synth.v logic/netlist_spice.py
+	python3 logic/netlist_spice.py $< -o $@ --ports clk rst_n enable bias_en fs ready
+
+# Verilog-A model of the macro
+build/model/micwake.osdi: model/micwake.va
+	mkdir -p build/model
+	openvaf model/micwake.va -o $@
+
+# the whole stock flow with its figures, into build/flow
+.PHONY: flow
+flow:
+	bash logic/flow.sh
+
+# sequencer testbench and reset test in Icarus
+.PHONY: seq
+seq: build/logic/micwake_seq_synth.v
+	bash logic/seq.sh
+
+# pytest takes one core beside the sign-off runs
+test: build
+	$(MAKE) --no-print-directory -j2 pytest signoff
+
+pytest: build
 	python3 -m pytest -q tests
 
 signoff: build
@@ -24,7 +57,7 @@ signoff: build
 
 # the whole chain at one corner, figures only
 demo: build
-	$(SIGNOFF) sim $(CONFIG) ac noise stab wake pd --corner $(CORNER) --samples 0 --out build/signoff/demo
+	$(SIGNOFF) sim $(CONFIG) ac noise stab wake pd model seq --corner $(CORNER) --samples 0 --out build/signoff/demo
 
 # wake-up with fs held low, for the datasheet; outside CI
 wake-nofs: build
@@ -45,6 +78,53 @@ p1db: build
 
 blocker: build
 	$(SIGNOFF) sim $(CONFIG) blocker --corner ff_hot --samples 0 --out build/signoff/blocker
+
+# Verilog-A model records at tt, outside CI, written to doc/model_records.md. Each target first
+# fits the model with its own bench and then reads the card that the bench left.
+.PHONY: model-fit model-tones-fit model-compress model-wake model-cosim
+model-fit: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model
+
+model-tones-fit: build
+	$(SIGNOFF) sim $(CONFIG) model_tones --corner tt --samples 0 --out build/signoff/model_tones
+
+model-compress: model-tones-fit
+	python3 -m model.records compress build/signoff/model_tones
+
+model-wake: model-fit
+	python3 -m model.records wake build/signoff/model
+
+model-cosim: model-fit
+	python3 -m model.records cosim build/signoff/model
+
+# Datasheet plots and row table, outside CI. The rows come from the last make signoff, and the
+# long records are made first where they are missing.
+ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+SIGNOFF_TABLES := build/signoff/micwake/spec/table.md build/signoff/lna_core/spec/table.md
+DATASHEET_RUN ?= make signoff finished $(shell date -u -r build/signoff/micwake/report.json '+%F %H:%M UTC' 2>/dev/null) on the tree of commit $(shell git describe --always --dirty 2>/dev/null)
+.PHONY: datasheet
+datasheet: build $(SIGNOFF_TABLES) build/signoff/wake_nofs/spec/wake_nofs/tt/wake.txt \
+  build/signoff/p1db/spec/p1db/tt/post.log build/model_records/compress.json
+	$(SIGNOFF) sim $(CONFIG) ac_wide noise_wide --corner $(ALL_CORNERS) --samples 0 --out build/signoff/datasheet
+	python3 -m datasheet.plots --corners build/signoff/datasheet/spec --wake build/signoff/micwake/spec/wake/tt \
+	  --wake-nofs build/signoff/wake_nofs/spec/wake_nofs/tt --model-compress build/model_records/compress.json \
+	  --p1db build/signoff/p1db/spec/p1db/tt/post.log --out doc
+	python3 -m datasheet.table --config signoff/micwake.toml build/signoff/micwake/spec/table.md \
+	  --config signoff/lna_core.toml build/signoff/lna_core/spec/table.md --run "$(DATASHEET_RUN)"
+	$(MAKE) layout-png
+
+$(SIGNOFF_TABLES):
+	@echo "$@ is missing: run make signoff first" >&2
+	@exit 1
+
+build/signoff/wake_nofs/spec/wake_nofs/tt/wake.txt:
+	$(MAKE) wake-nofs CORNER=tt
+
+build/signoff/p1db/spec/p1db/tt/post.log:
+	$(MAKE) p1db CORNER=tt
+
+build/model_records/compress.json:
+	$(MAKE) model-compress
 
 # LNA core layout from the kit's PCells (python with klayout), and its picture in doc/
 PYTHON_EXE ?= python3

@@ -5,8 +5,6 @@
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-.include sequencer.inc
-
 * 403 MHz tone at -50 dBm available, 50 Ohm source
 vrf src 0 sin(0 2m 403e6)
 rs src in 50

@@ -1,6 +1,7 @@
 * micwake wake with fs held low: the wake-up that the bias resistors alone give
 .param vdd=1.2 vddd=1.2 fs_allow=0 t_enable=1u
 .include wake_body.inc
+.include sequencer.inc
 
 .control
 save v(vdd) v(in) v(out) i(vdd) v(xdut.xcore.gp) v(xdut.xcore.x)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit existed, by reviewers who had no part in it. Each finding below was worked by hand and came with a failing case. A second reading added case S1. The last column names the bench or run that now shows the case, and "open" marks what is not built yet (each such item is in ``signoff/pending``). Its figures are from the whole ``signoff run`` of the last CI run, with the LNA core extracted from its layout and the other blocks from their schematics, unless the row names another run.
+The plan was read against the specification before any circuit existed, by reviewers who had no part in it. Each finding below was worked by hand and came with a failing case. A second reading added case S1. The last column names the bench or run that now shows the case. Its figures are from the whole ``make signoff`` run named in the datasheet, with the LNA core extracted from its layout and the other blocks from their schematics, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was read against the specification before any circuit existed, by revie
      - The sequencer's clock toggles in power-down, and a stopped clock left bias_en and fs high.
      - serious
      - Clock to the flops through an AND with enable, enable low clears everything at once, released through a two-flop synchroniser.
-     - seq_cosim bench (clear with the clock running and stopped); pd bench at ff_hot with the clock running. The self-checking bench, the reset test and the synthesised sequencer in the pd bench are open.
+     - seq bench (rows sequencer_bench and sequencer_reset): the self-checking testbench clears with the clock running, stopped high and stopped low, and the reset test starts every flop unknown, on the RTL and the synthesised netlist. pd bench at ff_hot with the clock running and the synthesised sequencer on the kit's cells (0.149 uA of the 0.514 uA).
    * - 11
      - The Mf gate returned to vss is pumped by large swings.
      - moderate
@@ -76,7 +76,7 @@ The plan was read against the specification before any circuit existed, by revie
      - CI time of 40 to 70 CPU minutes.
      - moderate
      - One wake run a corner of about 1.5 minutes; faults will be aimed at the short benches.
-     - last full CI run: 9.4 minutes on 8 cores and 52 CPU minutes, with both configurations and the two planted faults so far
+     - CI_TIME_R13
    * - S1
      - The wake bench started from discharged nodes, while a real power-down leaves the Mp gate near vdd, so the slowest node was never tested.
      - serious
@@ -86,7 +86,7 @@ The plan was read against the specification before any circuit existed, by revie
 Review of the first landing
 ---------------------------
 
-The first landing was read again as netlists and waveforms, and rerun on its own netlists. Its findings and the two that changed the next pieces of work are below. Figures are from the whole ``signoff run`` of the last CI run with the extracted core, unless the row names another run.
+The first landing was read again as netlists and waveforms, and rerun on its own netlists. Its findings and the two that changed the next pieces of work are below. Figures are from the whole ``make signoff`` run named in the datasheet, with the extracted core, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -101,12 +101,22 @@ The first landing was read again as netlists and waveforms, and rerun on its own
      - A 403 MHz tone at -30 dBm dropped the settled gain 0.90 dB against -50 dBm at tt, the envelope dipped 2.8 dB first and the stack output's average moved 169 mV. Two tones at -40 dBm gave IIP3 near -26 dBm. Mf carried the 200 uA peak input current at a 70 uA bias and cut off on every cycle, so the input node rectified.
      - serious
      - Mf at 124 uA and gm/Id near 11, with gf kept near 1.4 mS by a narrower device. The extra current is paid by the vbp and vbs lines of the bias generator, which now run at 7.5 uA. The headroom was worked by hand at ss_cold first.
-     - Row compression_30dbm, compress bench at every corner: 0.47 dB at worst (tt), with the onset dip and each bias node's shift printed. Stretch row tones_iip3: -19.4 dBm at tt. ``make p1db`` and ``make blocker`` outside CI.
+     - Row compression_30dbm at every corner, from the compress deck that model_tones runs on the transistors: 0.47 dB at worst (tt), with the onset dip and each bias node's shift printed. Stretch row tones_iip3 from the tones deck in the same bench: -19.4 dBm at tt, -20.3 dBm at ff_cold. ``make p1db`` and ``make blocker`` outside CI.
    * - R2
      - After a wake-up at ff_hot the supply current stayed above 1 uA for microseconds after enable fell. The pd bench starts from the solved power-down state and never saw it.
      - minor
      - See R8.
      - See R8.
+   * - R3
+     - The bias generator drew 62 uA against its 25 uA budget, which left 7% of the power row at tt.
+     - minor
+     - The vbp and vbs lines went to 7.5 uA, and the freed current went to the feedback leg of R1.
+     - Row power at tt, wake bench with the sequencer on the kit's cells: 0.966 mW
+   * - R4
+     - The sequencer's clock gate is a plain AND, which passes a runt pulse when enable rises with the clock high. A latch-based gate would see the free-running clock in power-down, 0.5 to 0.6 uA at 24 MHz and 1.32 V in the kit's fast Liberty.
+     - minor
+     - The AND stays. The runt can reach only the synchroniser's first flop, so bias_en and fs rise on the first or second full clock edge after enable. The flow's constraints treat enable and rst_n as asynchronous (a false path from both).
+     - seq bench: enable swept over one clock period in 10 ps steps, both clock edges and both event orders included; bias_en is allowed on the first full edge after a runt and required on the second otherwise, and no output may rise at the runt. Rows sequencer_setup and sequencer_hold from ``logic/flow.sh``.
    * - R5
      - The noise bench named core devices for its shares, which the flat, renumbered extracted core voids.
      - serious
@@ -121,7 +131,7 @@ The first landing was read again as netlists and waveforms, and rerun on its own
      - A compression figure read in the first microsecond is not settled, and settled tone sweeps in every corner would fill CI.
      - serious
      - One settled tone at -30 dBm is the row, read over the last microsecond of a 10 us run with the gain of the microsecond before printed beside it (drift_db). The sweep is a make target, and the two-tone run is one stretch row at tt. The model's own large-signal bench comes with the model.
-     - compress bench. drift_db is under 0.02 dB at tt and the ff corners, but the ss corners were still moving in the last microsecond (-0.08 dB at ss_cold, -0.10 dB at ss_hot, where the gate time constants are longest). At a 2.3 us time constant the ss_hot drop could grow by about 0.2 dB more, to about 0.55 dB, inside the 1 dB row. model_tones is open.
+     - compress deck inside model_tones. compress_drift_db is under 0.02 dB at tt and the ff corners, but the ss corners were still moving in the last microsecond (-0.08 dB at ss_cold, -0.10 dB at ss_hot, where the gate time constants are longest). At a 2.3 us time constant the ss_hot drop could grow by about 0.2 dB more, to about 0.55 dB, inside the 1 dB row. The model's compression is fitted to the IIP3 and the P1dB (see the model records), and the stretch row model_iip3 is printed at every corner.
    * - R8
      - Power-down entry is a mode change: several microseconds above 1 uA after each burst.
      - serious
@@ -131,7 +141,7 @@ The first landing was read again as netlists and waveforms, and rerun on its own
      - Three instructions could not be carried out as written: typical sequencer power from the flow, a passive crossing kept as a row, and crossings on the core's schematic once its wire loads were gone.
      - moderate
      - The passive crossings are recorded in ``doc/crossings.md``, not kept as rows, because the corners are locked. The crossings were run on the schematic before drawing and again with the extracted core. The sequencer's power from a transistor run at tt comes with the synthesised sequencer.
-     - ``make crossings``; the sequencer's supply stays in ``signoff/pending``
+     - ``make crossings``; the synthesised sequencer's supply current is in the pd bench's figure at ff_hot (0.149 uA of 0.514 uA) and in the wake bench's active power at tt (0.966 mW)
 
 Corner crossings
 ----------------
@@ -155,12 +165,12 @@ The shortest benches were run at five crossings outside the locked corners, on t
    * - C2
      - The stack output sits at 0.949 V at ff_hot and 0.906 V at ff_cold (0.900 to 0.915 V over 30 mismatch samples), above the 0.85 V window that the mismatch row holds at tt.
      - minor
-     - None. The level follows vdd less Mp's source-gate voltage, and both stack devices keep at least 0.37 V. The row binds at tt, so the case stays listed in ``signoff/pending``.
+     - None. The level follows vdd less Mp's source-gate voltage, and both stack devices keep at least 0.37 V. The row binds at tt, so the case is listed in the crossings record.
      - ac bench at ff_hot and ff_cold in CI; mismatch samples at ff_cold in the crossings
    * - C3
      - Active power is 1.15 mW at ff with 1.32 V, 0 C and wcs passives.
      - minor
-     - None. The specification sets the power row at tt only (0.961 mW). Listed in ``signoff/pending``.
+     - None. The specification sets the power row at tt only (0.961 mW). Listed in the crossings record.
      - wake bench at the crossings
    * - C4
      - S11 with the extracted core is worst at ss_hot under mismatch: -10.6 dB in 30 samples, against -8 dB. On the schematic it was -13.7 dB.
@@ -168,3 +178,28 @@ The shortest benches were run at five crossings outside the locked corners, on t
      - None needed yet; it is the row with the least margin under mismatch.
      - ac bench, 30 samples at ss_hot in the crossings
 
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with the check that must fail on it. All four were caught in the ``make signoff`` run named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Patch
+     - Slip
+     - Covering check
+   * - ``rp_landing_via.patch``
+     - The Via2 that lands Rp (the Mp gate resistor) on the drain bar is left out of the core's layout, so Rp hangs open at the stack output.
+     - lvs in ``signoff/lna_core.toml``
+   * - ``buffer_gate_wrong_line.patch``
+     - The buffer's gate resistor returns to the vbs line instead of vbb, so the follower starves.
+     - row gain (ac bench, transistors)
+   * - ``vbn_diode_fingers.patch``
+     - The vbn diode is given the four fingers of the boost device below it, so Mn runs at a quarter of its density and the stack current falls (gain 11.5 dB at ss_hot).
+     - row gain on the transistors, and the own row model_gain_min on the model fitted to them (11.5 dB at ss_hot), as two named entries. The model still tracks the faulty circuit within 0.14 dB, which is what shows that it follows the circuit.
+   * - ``seq_fs_count_off_by_one.patch``
+     - fs ends on count FS_CYCLES instead of FS_CYCLES - 1, so the pulse lasts 11 periods.
+     - row sequencer_bench (the self-checking testbench), with the sequencer synthesised again from the patched RTL

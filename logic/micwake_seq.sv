@@ -30,7 +30,8 @@ module micwake_seq (
   // We use always_comb rather than assign because it runs once at time zero, after the flops wait
   // on their clear. A clear held low from power-up then still reaches them in simulation.
   // If enable rises while clk is high, the AND passes a short first edge as the clear lifts.
-  // Only armed can change on that edge, and running samples it a full period later.
+  // Only armed can change on that edge, and running samples it at the next full edge, half a
+  // period to a period later.
   always_comb begin
     clk_gated = clk & enable;
     clear_n = rst_n & enable;

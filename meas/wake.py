@@ -83,10 +83,15 @@ def measure(directory, enable, freq, vdd, vddd=None, settle=1e-6):
     if vddd is not None:
         power = power + signals["iddd"] * vddd
 
+    # Energy from enable until the output is settled
+    waking = (grid >= enable) & (grid < enable + wake)
+    energy = np.sum(power[waking]) * (grid[1] - grid[0])
+
     return {
         "wake_us": wake * 1e6,
         "gain_db": 20 * np.log10(vout / vin),
         "p_active_mw": power[settled_span].mean() * 1e3,
+        "e_wake_pj": energy * 1e12,
     }
 
 

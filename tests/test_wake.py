@@ -49,6 +49,7 @@ def test_rising_envelope(tmp_path):
     assert figures["wake_us"] == pytest.approx(TAU * 1e6 * math.log(1 / (1 - 10 ** (-1 / 20))), rel=0.02)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(GAIN), abs=0.02)
     assert figures["p_active_mw"] == pytest.approx((0.7e-3 + 15e-6) * 1.2e3, rel=1e-3)
+    assert figures["e_wake_pj"] == pytest.approx((0.7e-3 + 15e-6) * 1.2 * figures["wake_us"] * 1e6, rel=0.01)
 
 
 def test_falling_envelope(tmp_path):

@@ -1,0 +1,1 @@
+"""Verilog-A model of micwake, its fits to the transistors and its recorded runs."""

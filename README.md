@@ -30,55 +30,43 @@ The LNA core is drawn by `layout/lna_core.py`, a short klayout.db script that pl
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/micwake.toml` on this machine (`make test`), with the LNA core extracted from its layout and the bias generator, output buffer and switch drivers from their schematics. The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
+`doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The rows below come from one whole run of `make signoff` on this machine, named in the datasheet, with the LNA core extracted from its layout, the bias generator, output buffer and switch drivers from their schematics, and the synthesised sequencer on the kit's standard cells in the wake, pd and pd_entry benches. The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
 
-| Row | Limit | Worst figure | At | Source |
-|---|---|---|---|---|
-| Gain, 401 to 406 MHz | at least 13 dB | 18.03 dB | ss_hot | extracted core, ac bench |
-| Noise figure | at most 6 dB | 5.56 dB | ss_hot | extracted core, noise bench |
-| S11 | at most -8 dB | -12.3 dB | ss_hot | extracted core, ac bench |
-| Active power, settled, tone applied | at most 1.0 mW at tt | 0.961 mW | tt | extracted core, wake bench |
-| Wake-up, enable to within 1 dB | at most 2 us | 0.477 us | tt | extracted core, wake bench with the sequencer in d_cosim |
-| Power-down current, reference off | at most 1 uA at ff_hot | 0.365 uA | ff_hot | extracted core, pd bench (sequencer supply not included) |
-| Power-down entry, 1.0 to 1.2 us after enable falls | at most 1 uA | 0.379 uA | ff_hot | extracted core, pd_entry bench |
-| Chain gain in transient after wake-up | at least 13 dB | 17.85 dB | ss_hot | extracted core, wake bench |
-| Gain drop at -30 dBm against -50 dBm, settled | at most 1 dB | 0.47 dB | tt | extracted core, compress bench |
-| Slow gate against its line as fs falls | at most 20 mV | 9.8 mV | ss_cold | extracted core, wake bench |
-| Rollett K of the core, 10 MHz to 3 GHz | above 1 | 1.356 | ss_cold | extracted core, stab bench |
-| Magnitude of delta of the core | below 1 | 0.706 | ss_hot | extracted core, stab bench |
-| Gain, 30 mismatch samples | at least 13 dB | 18.83 dB | tt | extracted core, ac bench |
-| Stack output DC level, 30 mismatch samples | 0.35 to 0.85 V | 0.742 to 0.758 V | tt | extracted core, ac bench |
-| IIP3, tones at 402 and 403 MHz (stretch) | at least -20 dBm | -19.4 dBm | tt | extracted core, tones bench |
+RESULTS_TABLE
 
-`signoff run signoff/lna_core.toml` signs off the core alone: DRC with no errors, LVS matched, and its Rollett K (1.356 at least) and delta (0.706 at most) at the five corners on the extracted netlist. The core's area is 55,367 um2, most of it the cap_cmim units.
+`signoff run signoff/lna_core.toml` signs off the core alone: DRC with no errors, LVS matched, and its Rollett K and delta at the five corners on the extracted netlist. The core's area is 55,367 um2, most of it the cap_cmim units.
 
-Extraction costs the chain 0.8 to 1.4 dB of gain, most of it through the wiring capacitance on the stack output and the Mf gate, and moves S11 at ss_hot from -16.4 dB to -12.3 dB (crossings runs on the schematic and the extracted core). The NF at ss_hot keeps 0.44 dB of margin, the same as the schematic had before the feedback repair. The input P1dB at tt is -27.3 dBm (`make p1db`, extracted core), and after a 1 us blocker at -15 dBm at ff_hot the gain is back within 1 dB in 0.38 us (`make blocker`). The corner crossings and these two runs are recorded in `doc/crossings.md`.
+The Verilog-A model (`model/micwake.va`) is fitted at each corner by the model bench from its own runs of the transistor chain, and then simulated in ngspice beside them. Its large-signal part is fitted by the model_tones bench to the transistors' IIP3 and to their P1dB as estimated from the settled drop at -30 dBm. `doc/model_records.md` holds the model's records outside CI: gain against input power from -60 to -10 dBm, the wake-up at 8 enable phases and 3 duty cycles with the sequencer in d_cosim, and one wake-up through d_cosim.
 
-With fs held low (`make wake-nofs`, a 25 us run at tt with the extracted core) the chain takes 8.60 us from enable to within 1 dB of its settled output, and draws 0.970 mW in its last microsecond. The rows of the Verilog-A model, the sequencer's bench and its OpenROAD flow have no bench yet. `signoff/pending` lists every open item with its reason, and CI prints that list.
+The sequencer goes through the stock ORFS flow for ihp-sg13g2 (`make flow`, about 45 s on two threads) with its slow and fast corners and a 5% derate. Its self-checking testbench sweeps enable over a whole clock period in 10 ps steps, and its reset test starts every flop unknown, on the RTL and on the synthesised netlist.
 
 ## Set-up
 
-micwake needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, Python 3.11 with the klayout module (`PYTHON_EXE` names such a Python for the layout script, and `python3` is used otherwise), and the sign-off command `signoff`, which is a required tool of this project. Then:
+micwake needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, Icarus Verilog, OpenVAF, Yosys and OpenROAD with the stock OpenROAD-flow-scripts at `$FLOW_HOME`, Python 3.11, and the sign-off command `signoff`, which is a required tool of this project. The Makefile installs the Python packages of `requirements.txt` itself (klayout among them, for the layout script, which runs under `$PYTHON_EXE` or else `python3`). On a fresh machine two commands do everything:
 
 ```
-python3 -m pip install -r requirements.txt
-make build
+make demo    # build, then the whole chain, the model and the sequencer bench at one corner (CORNER=tt)
+make test    # build, pytest, then signoff run on both configurations
 ```
 
-The test command is `make test`. It draws the core, runs the pytest cases of the measurement code, then `signoff run signoff/lna_core.toml` (the drawn core alone) and `signoff run signoff/micwake.toml` (the chain). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the chain's verdict is SIGNOFF OPEN.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `signoff/pending` lists whatever is not yet met, and CI prints it.
 
 | Target | What it does |
 |---|---|
-| `make build` | compiles the sequencer for d_cosim (build/logic/micwake_seq.vvp) and draws the core (build/gds/lna_core.gds) |
+| `make build` | installs the Python packages, compiles the sequencer for d_cosim, synthesises it with the flow's own synthesis and writes its netlist on the kit's cells (build/logic), compiles the Verilog-A model (build/model) and draws the core (build/gds) |
 | `make test` | pytest, then both sign-off runs |
-| `make demo` | the whole chain at one corner (CORNER=tt), figures only |
+| `make demo` | the chain, the model and the sequencer bench at one corner, figures only |
+| `make datasheet` | the wide AC and noise sweeps at five corners, the plots and the row table of `doc/datasheet.md`, after `make signoff`; outside CI |
+| `make seq` | the sequencer's testbench and reset test in Icarus |
+| `make flow` | the sequencer through the stock ORFS flow, into build/flow |
+| `make model-compress`, `make model-wake`, `make model-cosim` | the model's records in `doc/model_records.md`; outside CI |
 | `make layout-png` | redraws doc/lna_core_layout.png from the GDS |
 | `make crossings` | the shortest benches at the corner crossings, written to doc/crossings.md; outside CI |
 | `make p1db` | gain against input power from -50 to -20 dBm at one corner; outside CI |
 | `make blocker` | the -15 dBm blocker transient at ff_hot; outside CI |
 | `make wake-nofs` | the wake bench with fs held low; outside CI |
 
-The last full CI run (`.ci/run` on a clean clone with an empty HOME) took 9.4 minutes on 8 cores, 52 minutes of CPU time.
+CI_TIME
 
 ## Layout of the project
 
@@ -86,10 +74,12 @@ The last full CI run (`.ci/run` on a clean clone with an empty HOME) took 9.4 mi
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level micwake.spice |
 | layout/ | the core's drawing script and the script of its picture |
-| logic/ | the sequencer in SystemVerilog and its build script |
+| logic/ | the sequencer in SystemVerilog, its testbench, reset test, flow script and netlist converter |
+| model/ | the Verilog-A model and its fitting benches and records |
+| datasheet/ | the scripts of the datasheet's plots and row table |
 | benches/ | plain ngspice decks, one a bench |
 | meas/ | Python measurement code (port data to S-parameters with scikit-rf, NF, wake-up envelope, compression) |
 | tests/ | pytest cases of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | crossings/ | the configuration and report script of the corner crossings |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review table, design failures, crossings record and the layout picture |
+| doc/ | datasheet and its plots, design review table, design failures, crossings record and model records |

@@ -48,3 +48,18 @@ The first P1dB deck wrote its run length as an expression in braces on the tran 
 
 ## Checked and sound: rhigh thermal noise
 A plain .noise deck with one rhigh resistor (w = 0.5 um, l = 46 um, 149.3 kOhm at tt) gave 49.74 nV/sqrt(Hz), against 49.75 nV/sqrt(Hz) for 4kTR at 27 C. The kit's r3_cmc resistors make thermal noise as expected.
+
+## Sequencer cells stopped ngspice on the clock node
+The first deck of the synthesised sequencer on the kit's cells (tests/cases/seq_cells.sp) stopped with "Timestep too small" on the clk node, at tt with a 0.5 ns step limit and at ff_hot with 1 ns. The 50 Ohm clock and enable sources saw only the gate capacitance of the AND cells, a time constant far below any step the run could take. Each of the sequencer's pins now carries 20 fF of estimated wire (the kit's cparasitic), in that deck and in benches/sequencer_cells.inc.
+
+## Wake bench four times slower with the sequencer on transistors
+With the synthesised sequencer on the kit's cells in place of the RTL in d_cosim, the wake bench took 10.7 minutes at tt instead of about 3 (signoff sim, one thread). The 27 cells add about 300 transistors that switch on every clock edge. The bench keeps the cells, because its run at tt gives the active power with the sequencer's supply current in it, and its time limit was raised to 30 minutes.
+
+## Model compression fitted to the wrong pair of figures
+The first compression fit of the model met the transistors' IIP3 at tt (-19.39 dBm) and came as close to their settled drop at -30 dBm as the family x (1 + b x^2)^(-k) allows. That drop needs a small k, which makes the model compress early and softly, and its P1dB came out at -22.4 dBm against -27.3 dBm on the transistors (make model-compress, extracted core). The transistors' third-order products at -40 dBm are stronger than their compression alone would give, so the family cannot meet both the drop and the IIP3. The fit now meets the IIP3 and the P1dB, which model_tones estimates from the -30 dBm drop by taking the drop to grow in proportion to the input power (-26.85 dBm at tt, against -27.3 dBm from the full sweep). The model's drop at -30 dBm is then 0.62 dB against 0.47 dB (model_tones at tt).
+
+## Model bench voided by the gain fault
+With the planted vbn diode fault, the model bench stopped with an error at ss_hot instead of printing a low gain, because its short transistor wake run (1.9 us) was not settled, so the fault counted as not caught. The small-signal figures need no envelope. The bench now prints wake_settled = 0 in that case, leaves the envelope unfitted and goes on, and the fault shows as a model gain of 11.5 dB at ss_hot against the 13 dB own row.
+
+## Model tones lost amplitude at the transistor step
+At the transistor benches' 0.1 ns step, Gear integration of the model's ideal reactive states lost about 0.25 dB of input amplitude in transient against AC. The model's tone runs take 20 ps steps. The wake runs keep 0.1 ns, because they read a ratio against the settled level.
