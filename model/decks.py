@@ -301,51 +301,45 @@ cl out 0 {LOAD_FARAD:g}
     return model_deck(corner, "micwake model: wake-up with the sequencer", card, body)
 
 
-def model_compress(corner, card, stop=2.5e-6):
-    body = f"""
-.param freq={FREQ:g} t_step={COMPRESS_STEP:.9g}
-vsmall src mid sin(0 2m {{freq}})
-vlarge mid 0 sin(0 18m {{freq}} {{t_step}})
-rs src in {SOURCE_OHM:g}
+# The model behind the 50 Ohm port and into the mixer load, enabled
+MODEL_AT_PORT = f"""rs src in {SOURCE_OHM:g}
 ven en 0 {{vddd}}
 nlna in out en 0 micwake_fit
 rl out 0 {LOAD_OHM:g}
-cl out 0 {LOAD_FARAD:g}
+cl out 0 {LOAD_FARAD:g}"""
+
+
+def model_tone_run(corner, card, title, sources, name, stop, start=0.0):
+    """A transient of the model from the given sources at node src, written to name.txt."""
+    body = f"""
+{sources}
+{MODEL_AT_PORT}
 
 .control
 save v(src) v(in) v(out)
-tran {MODEL_STEP:g} {stop:g} 0 {MODEL_STEP:g}
+tran {MODEL_STEP:g} {stop:.9g} {start:.9g} {MODEL_STEP:g}
 let vsrc = v(src)
 let vin = v(in)
 let vout = v(out)
 {WRITE}
-wrdata compress.txt vsrc vin vout
+wrdata {name}.txt vsrc vin vout
 .endc"""
-    return model_deck(corner, "micwake model: -50 dBm then -30 dBm at 403 MHz", card, body)
+    return model_deck(corner, title, card, body)
+
+
+def model_compress(corner, card, stop=2.5e-6):
+    sources = f""".param freq={FREQ:g} t_step={COMPRESS_STEP:.9g}
+vsmall src mid sin(0 2m {{freq}})
+vlarge mid 0 sin(0 18m {{freq}} {{t_step}})"""
+    return model_tone_run(corner, card, "micwake model: -50 dBm then -30 dBm at 403 MHz", sources, "compress", stop)
 
 
 def model_tones(corner, card, pin_dbm=TONE_DBM):
-    body = f"""
-.param pin_dbm={pin_dbm:g}
+    sources = f""".param pin_dbm={pin_dbm:g}
 .param v_tone = {{sqrt(8 * {SOURCE_OHM:g} * 1m * pwr(10, pin_dbm / 10))}}
 vlow src_low 0 sin(0 {{v_tone}} 402e6)
-vhigh src src_low sin(0 {{v_tone}} 403e6)
-rs src in {SOURCE_OHM:g}
-ven en 0 {{vddd}}
-nlna in out en 0 micwake_fit
-rl out 0 {LOAD_OHM:g}
-cl out 0 {LOAD_FARAD:g}
-
-.control
-save v(src) v(in) v(out)
-tran {MODEL_STEP:g} 3u 1.5u {MODEL_STEP:g}
-let vsrc = v(src)
-let vin = v(in)
-let vout = v(out)
-{WRITE}
-wrdata tones.txt vsrc vin vout
-.endc"""
-    return model_deck(corner, "micwake model: two tones at 402 and 403 MHz", card, body)
+vhigh src src_low sin(0 {{v_tone}} 403e6)"""
+    return model_tone_run(corner, card, "micwake model: two tones at 402 and 403 MHz", sources, "tones", 3e-6, 1.5e-6)
 
 
 def model_levels(corner, card, levels_dbm, hold):
@@ -354,23 +348,8 @@ def model_levels(corner, card, levels_dbm, hold):
     for index, dbm in enumerate(levels_dbm):
         points += [f"{index * hold + (1 / FREQ if index else 0):.9g} {{voc({dbm:g})}}",
                    f"{(index + 1) * hold:.9g} {{voc({dbm:g})}}"]
-    body = f"""
-.func voc(dbm) {{0.02 * pow(10, (dbm + 30) / 20)}}
+    sources = f""".func voc(dbm) {{0.02 * pow(10, (dbm + 30) / 20)}}
 vamp amp 0 pwl({' '.join(points)})
-bsrc src 0 v = v(amp) * sin(2 * pi * {FREQ:g} * time)
-rs src in {SOURCE_OHM:g}
-ven en 0 {{vddd}}
-nlna in out en 0 micwake_fit
-rl out 0 {LOAD_OHM:g}
-cl out 0 {LOAD_FARAD:g}
-
-.control
-save v(src) v(in) v(out)
-tran {MODEL_STEP:g} {len(levels_dbm) * hold:.9g} 0 {MODEL_STEP:g}
-let vsrc = v(src)
-let vin = v(in)
-let vout = v(out)
-{WRITE}
-wrdata p1db.txt vsrc vin vout
-.endc"""
-    return model_deck(corner, "micwake model: gain against input power at 403 MHz", card, body)
+bsrc src 0 v = v(amp) * sin(2 * pi * {FREQ:g} * time)"""
+    return model_tone_run(corner, card, "micwake model: gain against input power at 403 MHz", sources, "p1db",
+                          len(levels_dbm) * hold)

@@ -32,7 +32,22 @@ The LNA core is drawn by `layout/lna_core.py`, a short klayout.db script that pl
 
 `doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The rows below come from one whole run of `make signoff` on this machine, named in the datasheet, with the LNA core extracted from its layout, the bias generator, output buffer and switch drivers from their schematics, and the synthesised sequencer on the kit's standard cells in the wake, pd and pd_entry benches. The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | At | Source |
+|---|---|---|---|---|
+| Gain, 401 to 406 MHz | at least 13 dB | 18.03 dB | ss_hot | transistors, ac bench |
+| Noise figure | at most 6 dB | 5.56 dB | ss_hot | transistors, noise bench |
+| S11 | at most -8 dB | -12.3 dB | ss_hot | transistors, ac bench |
+| Active power, settled, tone applied, both supplies | at most 1.0 mW at tt | 0.966 mW | tt | transistors, wake bench |
+| Wake-up, enable to within 1 dB | at most 2 us | 0.477 us | ss_hot | transistors, wake bench |
+| Power-down current, reference off, both supplies | at most 1 uA at ff_hot | 0.514 uA | ff_hot | transistors, pd bench |
+| Model gain minus transistor gain at 403 MHz | within 1 dB | -0.19 dB | ss_hot | model bench |
+| Model gain at 403 MHz (own row) | at least 13 dB | 17.88 dB | ss_hot | model bench |
+| Model S11 (stretch) | at most -10 dB | -12.4 dB | ss_hot | model bench |
+| Model IIP3 (stretch) | at least -20 dBm | -20.3 dBm, missed | ff_cold | model_tones bench |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | seq bench, RTL and synthesised netlist |
+| Sequencer setup and hold slack, route violations | at least 0, 0 violations | 32.1 ns, 0.136 ns, 0 | slow and fast | flow bench |
+
+The model's IIP3 stretch row is missed at ff_cold because the transistors themselves give -20.3 dBm there (the tones deck inside model_tones); it gates nothing. The other own rows (compression, gate error, power-down entry, start state) are in the datasheet.
 
 `signoff run signoff/lna_core.toml` signs off the core alone: DRC with no errors, LVS matched, and its Rollett K and delta at the five corners on the extracted netlist. The core's area is 55,367 um2, most of it the cap_cmim units.
 
@@ -66,7 +81,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `make blocker` | the -15 dBm blocker transient at ff_hot; outside CI |
 | `make wake-nofs` | the wake bench with fs held low; outside CI |
 
-CI_TIME
+The last `make signoff` on this machine took 23.8 minutes on 8 cores (121 CPU minutes); a whole CI run adds the build and pytest.
 
 ## Layout of the project
 
