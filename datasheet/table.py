@@ -53,9 +53,12 @@ def signoff_table(path):
 
 
 def source(row):
-    bench = row["figure"].split(".")[0]
-    if row["figure"].endswith("area_um2"):
+    bench, name = row["figure"].split(".", 1)
+    if name.endswith("area_um2"):
         return AREA
+    # The model benches also print the transistor figures that they fit to
+    if "transistor" in name:
+        return CHAIN
     return SOURCES.get(bench, CHAIN)
 
 
@@ -69,7 +72,7 @@ def render(configs, run):
             if about not in table:
                 raise TableError(f"{table_path}: no line for the row {row['name']} ({about})")
             found = table[about]
-            status = re.sub(r"met on the schematic", "met", found["Status"])
+            status = re.sub(r" on the schematic", "", found["Status"])
             lines.append(f"| {about} | {found['Limit']} | {found['Worst']} | {found['Unit']} | {found['Where']} "
                          f"| {source(row)} | {status} |")
     return "\n".join(lines + ["", END])

@@ -2,7 +2,7 @@
 
 micwake is a duty-cycled, inductorless low-noise amplifier macro for the 401 to 406 MHz MedRadio band on IHP SG13G2. It is the first gain stage of an implant receiver and drives the receiver's mixer input (0.3 pF in parallel with 5 kOhm) from a 1.2 V supply. The signal path is a current-reuse complementary common-source driver with a PMOS source-follower shunt feedback for the 50 Ohm input match.
 
-What sets it apart is wake-up. Every gate in the signal path is biased through 150 kOhm behind a coupling capacitor, which gives time constants of microseconds. For a 10-cycle pulse (fs) after enable, fast-settle switches tie each slow gate to its bias line, boost legs drive the lines and the input node, and a small sequencer times the pulse from the 24 MHz system clock. The amplifier then reaches its settled gain 0.48 us after enable, where the bias resistors alone take 8.6 us (both at tt, with the extracted core).
+What sets it apart is wake-up. Every gate in the signal path is biased through 150 kOhm behind a coupling capacitor, which gives time constants of microseconds. For a 10-cycle pulse (fs) after enable, fast-settle switches tie each slow gate to its bias line, boost legs drive the lines and the input node, and a small sequencer times the pulse from the 24 MHz system clock. The amplifier then reaches its settled gain 0.48 us after enable, where the bias resistors alone take 8.6 us (at tt with the extracted core, from the wake bench of the `make signoff` run named in the datasheet and from `make wake-nofs`).
 
 ```
             enable, clk (vddd domain)

@@ -63,3 +63,6 @@ With the planted vbn diode fault, the model bench stopped with an error at ss_ho
 
 ## Model tones lost amplitude at the transistor step
 At the transistor benches' 0.1 ns step, Gear integration of the model's ideal reactive states lost about 0.25 dB of input amplitude in transient against AC. The model's tone runs take 20 ps steps. The wake runs keep 0.1 ns, because they read a ratio against the settled level.
+
+## IIP3 below -20 dBm at ff_cold
+With the tones deck run at every corner inside model_tones, the transistor chain's IIP3 is -20.32 dBm at ff_cold against the -20 dBm stretch figure (-18.2 to -19.4 dBm at the other corners, make signoff on 7fe7bbc, extracted core), and the model, fitted to it, gives -20.32 dBm too. The cause was not traced, and no repair was tried. Both stretch rows stand in signoff/pending.
