@@ -15,7 +15,9 @@ work="$(cd "$work" && pwd)"
 
 : "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
 log="$work/flow.log"
-orfs=(make -C "$FLOW_HOME" --no-print-directory
+# A parent make's job server (make -j in make test) must not reach ORFS, whose stages then
+# race and stop on a missing 2_1_floorplan.sdc.
+orfs=(env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" --no-print-directory
       DESIGN_CONFIG="$root/logic/flow/config.mk"
       WORK_HOME="$work" NUM_CORES=2)
 results="$work/results/ihp-sg13g2/micwake_seq/base"
