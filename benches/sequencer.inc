@@ -1,12 +1,5 @@
-* system clock and enable, 1 ns edges through 50 Ohm, the sequencer in Icarus, and the bench reference
-vclk clk_src 0 pulse(0 {vddd} 10n 1n 1n {0.5 / 24meg - 1n} {1 / 24meg})
-rclk clk_src clk 50
-* Enable falls at t_disable, a second after it rises unless the bench says otherwise. Such a
-* bench sets t_disable below this include, because the last .param of a name wins.
-.param t_disable = {t_enable + 1}
-ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vddd} {t_disable} {vddd} {t_disable + 1n} 0)
-ren en_src enable 50
-rrst vddd rst_n 1k
+* system clock, enable and reset, the sequencer in Icarus, and the bench reference
+.include system_inputs.inc
 
 * sequencer
 * Both bridge thresholds sit at vddd/2, so a slow edge never hands the RTL an unknown clock.

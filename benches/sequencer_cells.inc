@@ -1,12 +1,5 @@
-* system clock and enable, 1 ns edges through 50 Ohm, the synthesised sequencer on the kit's cells
-vclk clk_src 0 pulse(0 {vddd} 10n 1n 1n {0.5 / 24meg - 1n} {1 / 24meg})
-rclk clk_src clk 50
-* Enable falls at t_disable. A bench that sets it does so below this include, because the last
-* .param of a name wins.
-.param t_disable = {t_enable + 1}
-ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vddd} {t_disable} {vddd} {t_disable + 1n} 0)
-ren en_src enable 50
-rrst vddd rst_n 1k
+* system clock, enable and reset, the synthesised sequencer on the kit's cells, and the bench reference
+.include system_inputs.inc
 
 * sequencer, its outputs straight into the switch drivers
 .include ../build/logic/micwake_seq_cells.spice
