@@ -17,21 +17,39 @@ SOURCES = {
     "flow": "routed layout, OpenROAD",
     "stab": "extracted layout",
 }
+# Figures whose source differs from the rest of their bench
+FIGURE_SOURCES = {
+    "seq.unknown_outputs": "RTL and synthesised netlist in Icarus",
+}
 CHAIN = "transistors, extracted core"
 AREA = "layout"
+# What stands in the At column for a bench that simulates no corner; signoff writes tt there
+NO_CORNER_AT = {
+    "seq": "no analog corner",
+    "flow": "slow and fast Liberty",
+}
 
 
 class TableError(Exception):
     pass
 
 
+def included(config):
+    """A configuration's data and that of the files it includes, the included first."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    for include in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+        found += included(Path(include))
+    return found + [data]
+
+
 def rows_of(config):
     """The [[spec]] rows of a configuration and of the files that it includes, in order."""
-    data = tomllib.loads(config.read_text())
-    rows = []
-    for include in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
-        rows += rows_of(Path(include))
-    return rows + data.get("spec", [])
+    return [row for data in included(config) for row in data.get("spec", [])]
+
+
+def no_corner_benches(config):
+    return {bench["name"] for data in included(config) for bench in data.get("bench", []) if "no_corners" in bench}
 
 
 def signoff_table(path):
@@ -59,22 +77,33 @@ def source(row):
     # The model benches also print the transistor figures that they fit to
     if "transistor" in name:
         return CHAIN
-    return SOURCES.get(bench, CHAIN)
+    return FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, CHAIN))
+
+
+def where(row, found, no_corners):
+    bench = row["figure"].split(".", 1)[0]
+    if bench not in no_corners:
+        return found["Where"]
+    if bench not in NO_CORNER_AT:
+        raise TableError(f"the bench {bench} simulates no corner, and the table has no words for its At column")
+    return NO_CORNER_AT[bench]
 
 
 def render(configs, run):
     lines = [BEGIN, "", f"Run: {run}", "",
-             "| Row | Limit | Worst | Unit | At | Source | Status |", "|---|---|---|---|---|---|---|"]
+             "| Configuration | Row | Limit | Worst | Unit | At | Source | Status |",
+             "|---|---|---|---|---|---|---|---|"]
     for config, table_path in configs:
         table = signoff_table(table_path)
+        no_corners = no_corner_benches(config)
         for row in rows_of(config):
             about = row.get("about", row["name"])
             if about not in table:
                 raise TableError(f"{table_path}: no line for the row {row['name']} ({about})")
             found = table[about]
             status = re.sub(r" on the schematic", "", found["Status"])
-            lines.append(f"| {about} | {found['Limit']} | {found['Worst']} | {found['Unit']} | {found['Where']} "
-                         f"| {source(row)} | {status} |")
+            lines.append(f"| {config.stem} | {about} | {found['Limit']} | {found['Worst']} | {found['Unit']} "
+                         f"| {where(row, found, no_corners)} | {source(row)} | {status} |")
     return "\n".join(lines + ["", END])
 
 
