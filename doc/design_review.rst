@@ -76,7 +76,7 @@ The plan was read against the specification before any circuit existed, by revie
      - CI time of 40 to 70 CPU minutes.
      - moderate
      - One wake run a corner of about 1.5 minutes; faults will be aimed at the short benches.
-     - last ``make signoff``: 23.8 minutes on 8 cores and 121 CPU minutes, with both configurations and the four planted faults
+     - last ``make signoff`` (of 186a0ac): 27.6 minutes on 8 cores and 129 CPU minutes, with both configurations and the five planted faults, while other record runs shared the cores
    * - S1
      - The wake bench started from discharged nodes, while a real power-down leaves the Mp gate near vdd, so the slowest node was never tested.
      - serious

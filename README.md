@@ -81,7 +81,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `make blocker` | the -15 dBm blocker transient at ff_hot; outside CI |
 | `make wake-nofs` | the wake bench with fs held low; outside CI |
 
-The last `make signoff` on this machine (of 7fe7bbc) took 23.8 minutes on 8 cores (121 CPU minutes). A whole `.ci/run` on a clean clone of a8fa671, with the build and pytest, took 29.1 minutes (156 CPU minutes).
+The last `make signoff` on this machine (of 186a0ac) took 27.6 minutes on 8 cores (129 CPU minutes), while make p1db and the model's record runs shared the cores. A whole `.ci/run` on a clean clone of a8fa671, with the build and pytest, took 29.1 minutes (156 CPU minutes).
 
 ## Layout of the project
 

@@ -65,7 +65,7 @@ With the planted vbn diode fault, the model bench stopped with an error at ss_ho
 At the transistor benches' 0.1 ns step, Gear integration of the model's ideal reactive states lost about 0.25 dB of input amplitude in transient against AC. The model's tone runs take 20 ps steps. The wake runs keep 0.1 ns, because they read a ratio against the settled level.
 
 ## IIP3 below -20 dBm at ff_cold
-With the tones deck run at every corner inside model_tones, the transistor chain's IIP3 is -20.32 dBm at ff_cold against the -20 dBm stretch figure (-18.2 to -19.4 dBm at the other corners, make signoff on 7fe7bbc, extracted core), and the model, fitted to it, gives -20.32 dBm too. The cause was not traced, and no repair was tried. signoff prints both as missed stretch rows. A stretch row gates nothing, so signoff refuses it a line in signoff/pending ("nothing fails under the pending row"), and the misses are written in the datasheet instead.
+With the tones deck run at every corner inside model_tones, the transistor chain's IIP3 is -20.32 dBm at ff_cold against the -20 dBm stretch figure, and the model, fitted to it, gives -20.32 dBm too (make signoff on 186a0ac, extracted core). The other corners give, transistors and model: tt -19.39 and -19.38 dBm, ss_hot -18.23 and -18.22 dBm, ss_cold -19.45 and -19.44 dBm, ff_hot -19.03 and -19.02 dBm. At ff_cold the two third-order products differ by 1.8 dB (-38.5 dBc at 401 MHz, -40.3 dBc at 404 MHz, read again from the same run by meas.tones), so the lower side alone gives -20.77 dBm and the upper -19.87 dBm. The cause was not traced, and no repair was tried. signoff prints both as missed stretch rows. A stretch row gates nothing, so signoff refuses it a line in signoff/pending ("nothing fails under the pending row"), and the misses are written in the datasheet instead.
 
 ## Flow stopped under make test
 In the first CI run with the flow bench, ORFS stopped on "No rule to make target 2_1_floorplan.sdc", while the same flow passed from `make signoff` and `make flow`. `make test` runs pytest and the sign-off runs with -j2, and the parent's job server reached ORFS through MAKEFLAGS, so its stages ran in parallel and raced. A two-target makefile run with -j2 repeats it. logic/flow.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL for ORFS.
