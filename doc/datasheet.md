@@ -117,7 +117,7 @@ The envelope is a first-order state on an internal node written with ddt, with n
 
 ## Plots
 
-The plots are drawn by datasheet/plots.py from the runs of `make datasheet`, which states each run below its plot.
+The plots are drawn by datasheet/plots.py in `make datasheet` (run of 2026-12-23 21:15 UTC on 186a0ac), and each caption names its bench. The gain, S11 and noise sweeps are that run's own; the wake-up with fast-settle is the wake bench of the signoff run named above the row table; the wake-up with fs held low and the transistor points of the compression plot are the `make wake-nofs` and `make p1db` runs named under Other figures; the model curve is `make model-compress` on the same commit (its record in doc/model_records.md).
 
 ![Gain and S11](gain_s11.png)
 
