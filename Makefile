@@ -57,7 +57,7 @@ signoff: build
 
 # the whole chain at one corner, figures only
 demo: build
-	$(SIGNOFF) sim $(CONFIG) ac noise stab wake pd model seq --corner $(CORNER) --samples 0 --out build/signoff/demo
+	$(SIGNOFF) sim $(CONFIG) ac noise stab wake pd model seq rx --corner $(CORNER) --samples 0 --out build/signoff/demo
 
 # wake-up with fs held low, for the datasheet; outside CI
 wake-nofs: build
@@ -78,6 +78,20 @@ p1db: build
 
 blocker: build
 	$(SIGNOFF) sim $(CONFIG) blocker --corner ff_hot --samples 0 --out build/signoff/blocker
+
+# Receiver records, outside CI: wake-up with fs held low (it must take more than 2 us at ss_cold,
+# about 90 CPU minutes there),
+# two-tone linearity at IF and the noise figure estimate at tt
+RX_NOFS_CORNER ?= ss_cold
+.PHONY: rx-wake-nofs rx-tones rx-noise
+rx-wake-nofs: build
+	$(SIGNOFF) sim $(CONFIG) rx_wake_nofs --corner $(RX_NOFS_CORNER) --samples 0 --out build/signoff/rx_wake_nofs
+
+rx-tones: build
+	$(SIGNOFF) sim $(CONFIG) rx_tones --corner $(CORNER) --samples 0 --out build/signoff/rx_tones
+
+rx-noise: build
+	$(SIGNOFF) sim $(CONFIG) rx_noise --corner $(CORNER) --samples 0 --out build/signoff/rx_noise
 
 # Verilog-A model records at tt, outside CI, written to doc/model_records.md. Each target first
 # fits the model with its own bench and then reads the card that the bench left.

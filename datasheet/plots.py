@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from meas import ports, wrdata  # noqa: E402
-from meas.wake import envelope, resample  # noqa: E402
+from meas.tone import envelope, resample  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 BAND = (401e6, 406e6)

@@ -16,6 +16,8 @@ SOURCES = {
     "seq": "RTL in Icarus",
     "flow": "routed layout, OpenROAD",
     "stab": "extracted layout",
+    "mixer": "transistors, mixer and LO path schematics",
+    "lo_gen": "transistors, LO path schematic",
 }
 # Figures whose source differs from the rest of their bench
 FIGURE_SOURCES = {

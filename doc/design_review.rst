@@ -76,7 +76,7 @@ The plan was read against the specification before any circuit existed, by revie
      - CI time of 40 to 70 CPU minutes.
      - moderate
      - One wake run a corner of about 1.5 minutes; faults will be aimed at the short benches.
-     - last ``make signoff`` (of 186a0ac): 27.6 minutes on 8 cores and 129 CPU minutes, with both configurations and the five planted faults, while other record runs shared the cores
+     - the whole ``.ci/run`` named in the README; before the receiver, ``make signoff`` of 186a0ac took 27.6 minutes on 8 cores and 129 CPU minutes. The receiver's plan and its CPU time are R10.
    * - S1
      - The wake bench started from discharged nodes, while a real power-down leaves the Mp gate near vdd, so the slowest node was never tested.
      - serious
@@ -179,10 +179,46 @@ The shortest benches were run at five crossings outside the locked corners, on t
      - ac bench, 30 samples at ss_hot in the crossings
 
 
+Review of the receiver plan
+---------------------------
+
+The stacked I/Q mixer and its LO path were reviewed as a plan, before any circuit existed. The four faults below came with failing cases worked by hand, and the plan and the receiver's locked rows were fixed before the blocks were built. Figures are from the receiver's benches with the LNA core extracted and the other blocks from their schematics, each run named in the datasheet's receiver section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R10
+     - One receiver run of 3 us at 804 MHz needs 200,000 or more time points, and five corners with ten mismatch samples would have added two to three hours of CPU to CI.
+     - serious
+     - The rx bench is settled (enable high from the start, the divider given its state), so 0.15 us of settling and half an IF period of fit are enough. The mismatch samples run on iq_mixer and lo_gen alone, driven through the stack's output impedance. The receiver's decks run at reltol 1e-3 and trtol 20 with a 100 ps step limit, which at tt moves the conversion gain by 0.11 dB and S11 by 0.13 dB against the configuration's 1e-4 and 25 ps. Each receiver run prints its CPU seconds.
+     - rx bench, about 3 CPU minutes a run; mixer bench, about 1.5 CPU minutes a sample; rx_wake more than 50 CPU minutes at tt, so CI runs it there only and signoff/pending lists the other corners. The README gives the whole CI run's wall time and CPU minutes.
+   * - R11
+     - A wake-up read against the woken receiver's own amplitude late in the run passes a receiver that takes 2.7 us (tt) or 3.3 us (ss_cold) with fs held low, and the raw magnitude of I + jQ swings by several dB every LO period.
+     - serious
+     - The rx_wake deck holds a second receiver, enabled from the start and fed from the same source through its own 50 Ohm, as the settled reference. Each envelope is I and Q averaged over four LO periods with their DC removed, and the wake-up is the last time the two envelopes differ by more than 1 dB. The run lasts 3 us after enable.
+     - Row rx_wake_up at tt; ``make rx-wake-nofs`` at ss_cold with fs held low; pytest cases with a known step under 14 mV of LO ripple and an 8 mV offset (returned within 10 ns) and with a copy that settles only to 0.8 of the reference
+   * - R12
+     - A master-slave divider spaces its outputs by the clock's high time, so a 45% clock gives 22.1 dB of image rejection at every corner.
+     - serious
+     - The lo2 port requires 50 +- 2% duty at mid-swing and at most 25 ps between the crossings of lo2_p and lo2_n (README and datasheet pin tables). The bench clocks are exactly 50%. Each pulse of lo_gen takes its edges from one clock pin, so the I pulses follow lo2_n's high time and the Q pulses lo2_p's.
+     - Row rx_irr_duty48 at tt (rx bench with the clock at 48%); the rx runs at 48% at every corner gave 29.6 to 30.2 dB
+   * - R13
+     - With the phase error taken unsigned, a swapped Q pair reads as good quadrature, and the receiver takes the image at full gain while every row is met.
+     - serious
+     - The reduction takes the signed phase of Q against I, expects Q to lead by 90 degrees for a tone above the LO, and wraps the error to plus or minus 180 degrees, so a swap reads far below 0 dB.
+     - pytest cases with Q leading, Q lagging, g = 1.171 at zero phase error (22.1 dB) and unequal amplitudes in both orders; planted fault ``lo_q_pair_swapped.patch``, caught by row rx_irr_duty48
+
+
 Planted faults
 --------------
 
-Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with the check that must fail on it. All four were caught in the ``make signoff`` run named in the datasheet.
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with the check that must fail on it. The first four were caught in the ``make signoff`` run of 186a0ac. ``lo_q_pair_swapped.patch`` was also tried by hand on a patched copy, where the rx bench at tt read -60.4 dB of image rejection at 50% duty and -29.8 dB at 48%, with the conversion gain unchanged (31.7 dB); the `.ci/run` of d3af612 was still running when this was written, so its fault results are not recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -203,3 +239,6 @@ Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the
    * - ``seq_fs_count_off_by_one.patch``
      - fs ends on count FS_CYCLES instead of FS_CYCLES - 1, so the pulse lasts 11 periods.
      - row sequencer_bench (the self-checking testbench), with the sequencer synthesised again from the patched RTL
+   * - ``lo_q_pair_swapped.patch``
+     - The receiver's top level wires lo_qn to the mixer's lo_qp pin and lo_qp to its lo_qn pin, so Q lags I and the image is taken instead of the wanted channel, with the conversion gain unchanged.
+     - row rx_irr_duty48 (rx bench at tt with the clock at 48%), the cheapest image-rejection row

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import cli, wrdata
-from meas.compress import amplitude_between, shift_from
-from meas.wake import WINDOW_CYCLES, envelope, resample
+from meas import cli, tone, wrdata
+from meas.compress import shift_from
 
 REFERENCE_SPAN = 200e-9
 RECOVERED_DB = 1.0
@@ -21,15 +20,15 @@ def measure(directory, freq, start, stop):
     if not time[0] + REFERENCE_SPAN <= start < stop <= time[-1] - 1e-6:
         raise wrdata.DataError(f"{path}: the run from {time[0]:g} to {time[-1]:g} s does not hold the "
                                f"blocker from {start:g} to {stop:g} s with time before and after it")
-    grid, signals = resample(time, data, freq)
+    grid, signals = tone.resample(time, data, freq)
 
     # Gain before the blocker, and its envelope after
     before = (start - REFERENCE_SPAN, start)
-    reference = 20 * np.log10(amplitude_between(grid, signals["vout"], freq, *before)
-                              / amplitude_between(grid, signals["vin"], freq, *before))
-    times, output = envelope(grid, signals["vout"], freq)
-    _, inputs = envelope(grid, signals["vin"], freq)
-    after = times >= stop + 2 * WINDOW_CYCLES / freq
+    reference = 20 * np.log10(tone.amplitude(grid, signals["vout"], freq, *before)
+                              / tone.amplitude(grid, signals["vin"], freq, *before))
+    times, output = tone.envelope(grid, signals["vout"], freq)
+    _, inputs = tone.envelope(grid, signals["vin"], freq)
+    after = times >= stop + 2 * tone.WINDOW_CYCLES / freq
     gain = 20 * np.log10(output[after] / inputs[after])
     outside = np.flatnonzero(abs(gain - reference) > RECOVERED_DB)
     recovery = times[after][outside[-1]] - stop if outside.size else 0.0
@@ -37,12 +36,12 @@ def measure(directory, freq, start, stop):
         raise wrdata.DataError(f"{path}: the gain is still more than {RECOVERED_DB:g} dB off at the end of the run")
 
     figures = {"gain_before_db": reference, "recovery_us": recovery * 1e6,
-               "gain_during_db": 20 * np.log10(amplitude_between(grid, signals["vout"], freq, stop - 0.5e-6, stop)
-                                               / amplitude_between(grid, signals["vin"], freq, stop - 0.5e-6, stop))}
+               "gain_during_db": 20 * np.log10(tone.amplitude(grid, signals["vout"], freq, stop - 0.5e-6, stop)
+                                               / tone.amplitude(grid, signals["vin"], freq, stop - 0.5e-6, stop))}
 
     # Each node's cycle average against its level before the blocker
     for column, node in NODES.items():
-        _, moved = shift_from(grid, signals[column], freq, start, REFERENCE_SPAN)
+        _, moved = shift_from(grid, signals[column], start, REFERENCE_SPAN)
         figures[f"{node}_shift_mv"] = moved[np.argmax(abs(moved))] * 1000
     return figures
 

@@ -20,10 +20,15 @@ def run(name, measure, arguments):
     if arguments.directory is None:
         print(f"meas.{name}: error: no result folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    return report(f"meas.{name}", lambda: measure(arguments))
+
+
+def report(program, produce):
+    """Print the figures that produce returns, or its DataError and a non-zero exit."""
     try:
-        figures = measure(arguments)
+        figures = produce()
     except DataError as error:
-        print(f"meas.{name}: error: {error}", file=sys.stderr)
+        print(f"{program}: error: {error}", file=sys.stderr)
         return 1
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")

@@ -5,32 +5,18 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import cli, wrdata
-from meas.wake import SAMPLES_PER_CYCLE, WINDOW_CYCLES, envelope, resample, tone_amplitude
+from meas import cli, tone, wrdata
 
 SMALL_SPAN = 200e-9
 SETTLED_SPAN = 1e-6
 NODES = {"vstack": "stack", "vx": "x", "vgf": "gf", "vgn": "gn", "vgp": "gp"}
 
 
-def cycle_average(grid, signal):
-    """Mean over one whole period, sliding, with the times of the window centers."""
-    width = SAMPLES_PER_CYCLE
-    total = np.concatenate(([0], np.cumsum(signal)))
-    mean = (total[width:] - total[:-width]) / width
-    return grid[width // 2:width // 2 + len(mean)], mean
-
-
-def shift_from(grid, signal, freq, start, span):
+def shift_from(grid, signal, start, span):
     """Cycle average from start on against its mean over span before it, with the window centers."""
-    centers, mean = cycle_average(grid, signal)
+    centers, mean = tone.cycle_average(grid, signal)
     level = mean[(centers >= start - span) & (centers < start)].mean()
     return centers[centers >= start], mean[centers >= start] - level
-
-
-def amplitude_between(grid, signal, freq, start, stop):
-    inside = (grid >= start) & (grid <= stop)
-    return tone_amplitude(grid[inside], signal[inside], freq, stop - start)
 
 
 def measure(directory, freq, step, small_dbm, large_dbm):
@@ -41,7 +27,7 @@ def measure(directory, freq, step, small_dbm, large_dbm):
         raise wrdata.DataError(f"{path}: the run from {time[0]:g} to {time[-1]:g} s does not hold "
                                f"{SMALL_SPAN:g} s of the small tone before {step:g} s and "
                                f"{3 * SETTLED_SPAN:g} s of the large one after it")
-    grid, signals = resample(time, data, freq)
+    grid, signals = tone.resample(time, data, freq)
 
     # Small-signal gain just before the step, settled gain over the last microsecond
     # Gain is the load voltage over the input node's voltage, as in the gain row. The input
@@ -51,7 +37,7 @@ def measure(directory, freq, step, small_dbm, large_dbm):
                "earlier": (grid[-1] - 2 * SETTLED_SPAN, grid[-1] - SETTLED_SPAN)}
     levels = {}
     for name, (start, stop) in windows.items():
-        levels[name] = {column: amplitude_between(grid, signals[column], freq, start, stop)
+        levels[name] = {column: tone.amplitude(grid, signals[column], freq, start, stop)
                         for column in ("vsrc", "vin", "vout")}
         if min(levels[name].values()) == 0:
             raise wrdata.DataError(f"{path}: no {freq:g} Hz tone at the source, input or output "
@@ -65,9 +51,9 @@ def measure(directory, freq, step, small_dbm, large_dbm):
                                f"not by {large_dbm - small_dbm:g} dB")
 
     # Envelope after the step, against the small-signal gain
-    times, output = envelope(grid, signals["vout"], freq)
-    _, inputs = envelope(grid, signals["vin"], freq)
-    after = times >= step + 2 * WINDOW_CYCLES / freq
+    times, output = tone.envelope(grid, signals["vout"], freq)
+    _, inputs = tone.envelope(grid, signals["vin"], freq)
+    after = times >= step + 2 * tone.WINDOW_CYCLES / freq
     envelope_gain = 20 * np.log10(output[after] / inputs[after])
 
     figures = {
@@ -81,7 +67,7 @@ def measure(directory, freq, step, small_dbm, large_dbm):
 
     # Each bias node's cycle average against its level before the step
     for column, node in NODES.items():
-        centers, moved = shift_from(grid, signals[column], freq, step, SMALL_SPAN)
+        centers, moved = shift_from(grid, signals[column], step, SMALL_SPAN)
         figures[f"{node}_shift_mv"] = moved[np.argmax(abs(moved))] * 1000
         figures[f"{node}_settled_shift_mv"] = moved[centers >= grid[-1] - SETTLED_SPAN].mean() * 1000
     return figures

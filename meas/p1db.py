@@ -5,9 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import cli, wrdata
-from meas.compress import amplitude_between
-from meas.wake import resample
+from meas import cli, tone, wrdata
 
 SETTLED_SPAN = 1e-6
 
@@ -19,13 +17,13 @@ def measure(directory, freq, hold, levels):
     if time[-1] < len(levels) * hold * (1 - 1e-6):
         raise wrdata.DataError(f"{path}: the run ends at {time[-1]:g} s, before the last of "
                                f"{len(levels)} levels held {hold:g} s each")
-    grid, signals = resample(time, data, freq)
+    grid, signals = tone.resample(time, data, freq)
 
     # Gain over the last microsecond of each level
     figures, gains = {}, []
     for index, dbm in enumerate(levels):
         stop = (index + 1) * hold
-        source, vin, vout = (amplitude_between(grid, signals[column], freq, stop - SETTLED_SPAN, stop)
+        source, vin, vout = (tone.amplitude(grid, signals[column], freq, stop - SETTLED_SPAN, stop)
                              for column in ("vsrc", "vin", "vout"))
         expected = 0.02 * 10 ** ((dbm + 30) / 20)
         if abs(20 * np.log10(source / expected)) > 0.1:

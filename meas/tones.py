@@ -5,37 +5,20 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import cli, wrdata
+from meas import cli, tone, wrdata
 
 SAMPLES_PER_CYCLE = 64
-# The resampling's own floor is near -110 dBc at 0.1 ns steps, so a product under -100 dBc is not read
+# The cubic resampling's own floor is near -110 dBc at 0.1 ns steps, so a product under -100 dBc is not read
 IM3_FLOOR = 1e-5
 CYCLE_TOLERANCE = 1e-6
-
-
-def resample(time, signal, grid):
-    """Cubic through the four nearest points, on uneven steps."""
-    # Straight lines between the simulator's points would leave an error near (w h)^2 / 8, about
-    # 1% at 0.1 ns and 400 MHz, whose uneven steps spread it over the spectrum and onto the products.
-    start = np.clip(np.searchsorted(time, grid) - 2, 0, len(time) - 4)
-    nodes = time[start[:, None] + np.arange(4)]
-    values = signal[start[:, None] + np.arange(4)]
-    result = np.zeros(len(grid))
-    for j in range(4):
-        weight = np.ones(len(grid))
-        for k in range(4):
-            if k != j:
-                weight *= (grid - nodes[:, k]) / (nodes[:, j] - nodes[:, k])
-        result += weight * values[:, j]
-    return result
 
 
 def amplitudes(time, signal, freqs, span):
     """Peak amplitude at each frequency over the last span seconds, which hold whole cycles of each."""
     count = int(np.ceil(span * max(freqs) * SAMPLES_PER_CYCLE))
     grid = time[-1] - span + span * np.arange(count) / count
-    samples = resample(time, signal, grid)
-    return [2 * abs(np.mean(samples * np.exp(-2j * np.pi * freq * grid))) for freq in freqs]
+    _, phasors = tone.fit(grid, tone.cubic(time, signal, grid), freqs)
+    return list(abs(phasors))
 
 
 def dbm(peak, rs):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from meas import band, compress, noise, p1db, ports, tones, wake, wrdata
+from meas import band, cli, compress, noise, p1db, ports, tone, tones, wake, wrdata
 from meas.wrdata import DataError
 from model import decks, fit
 
@@ -65,9 +65,9 @@ def wake_time(directory, vdd):
     # The run is short, so a slow envelope would be read against a level still on its way.
     # Its two halves of the settled span must agree within SETTLED_DRIFT_DB.
     data = wrdata.read(directory / "wake.txt", ["time", "vout"])
-    grid, signals = wake.resample(data["time"], {"vout": data["vout"]}, decks.FREQ)
+    grid, signals = tone.resample(data["time"], {"vout": data["vout"]}, decks.FREQ)
     middle = grid[-1] - decks.WAKE_SETTLE / 2
-    first, second = (compress.amplitude_between(grid, signals["vout"], decks.FREQ, start, stop)
+    first, second = (tone.amplitude(grid, signals["vout"], decks.FREQ, start, stop)
                      for start, stop in ((grid[-1] - decks.WAKE_SETTLE, middle), (middle, grid[-1])))
     if first == 0 or abs(20 * np.log10(second / first)) > SETTLED_DRIFT_DB:
         raise Unsettled(f"{directory}/wake.txt: the output is not settled over the last "
@@ -173,13 +173,13 @@ def gain_drop(directory):
     """Settled gain drop of a model compress run, windows as the compress bench takes them."""
     data = wrdata.read(directory / "compress.txt", ["time", "vsrc", "vin", "vout"])
     time = data.pop("time")
-    grid, signals = wake.resample(time, data, decks.FREQ)
+    grid, signals = tone.resample(time, data, decks.FREQ)
     step = decks.COMPRESS_STEP
     windows = {"small": (step - compress.SMALL_SPAN, step),
                "large": (grid[-1] - compress.SETTLED_SPAN, grid[-1])}
     gains = {}
     for name, (start, stop) in windows.items():
-        vin, vout = (compress.amplitude_between(grid, signals[column], decks.FREQ, start, stop)
+        vin, vout = (tone.amplitude(grid, signals[column], decks.FREQ, start, stop)
                      for column in ("vin", "vout"))
         if vin == 0 or vout == 0:
             raise DataError(f"{directory}/compress.txt: no tone from {start:g} to {stop:g} s")
@@ -233,15 +233,11 @@ def main(argv=None):
                                      description="Fit the micwake model at the signoff corner and compare it.")
     parser.add_argument("mode", choices=["small", "tones"], help="small-signal and wake-up, or large-signal")
     arguments = parser.parse_args(argv)
-    try:
+
+    def figures():
         corner = decks.Corner()
-        figures = small(corner) if arguments.mode == "small" else large_signal(corner)
-    except DataError as error:
-        print(f"model.bench: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return small(corner) if arguments.mode == "small" else large_signal(corner)
+    return cli.report("model.bench", figures)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import compress, p1db, wake, wrdata
+from meas import compress, p1db, tone, wrdata
 from meas.wrdata import DataError
 from model import bench, decks
 
@@ -96,8 +96,8 @@ def burst_stimulus(corner, phase, duty):
 def burst_wakes(directory, rises):
     """Enable to 1 dB of each burst's own settled amplitude, read over its last BURST_SETTLED."""
     data = wrdata.read(directory / "wake.txt", ["time", "vout"])
-    grid, signals = wake.resample(data["time"], {"vout": data["vout"]}, decks.FREQ)
-    times, amplitude = wake.envelope(grid, signals["vout"], decks.FREQ)
+    grid, signals = tone.resample(data["time"], {"vout": data["vout"]}, decks.FREQ)
+    times, amplitude = tone.envelope(grid, signals["vout"], decks.FREQ)
     limit = 10 ** (1 / 20)
     result = []
     for rise in rises:

@@ -82,3 +82,4 @@ def test_run_shorter_than_settling(tmp_path):
     code, figures, error = wake(tmp_path, "--settle", 4.5e-6)
     assert code != 0
     assert "does not hold enable" in error
+

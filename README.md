@@ -1,6 +1,6 @@
 # micwake
 
-micwake is a duty-cycled, inductorless low-noise amplifier macro for the 401 to 406 MHz MedRadio band on IHP SG13G2. It is the first gain stage of an implant receiver and drives the receiver's mixer input (0.3 pF in parallel with 5 kOhm) from a 1.2 V supply. The signal path is a current-reuse complementary common-source driver with a PMOS source-follower shunt feedback for the 50 Ohm input match.
+micwake is a duty-cycled, inductorless front end for the 401 to 406 MHz MedRadio band on IHP SG13G2, from a 1.2 V supply. It comes in two macros that share one LNA core. The LNA macro, micwake, is the first gain stage of an implant receiver and drives a mixer input (0.3 pF in parallel with 5 kOhm) through a source-follower buffer. The receiver front end, micwake_rx, replaces that buffer with a 25%-duty current-commutating I/Q mixer on the same branch current and adds an LO path that divides a 2xLO clock into four quadrature pulses, so the wanted 403 MHz channel comes out at 1 MHz IF as I and Q differential pairs. The signal path is a current-reuse complementary common-source driver with a PMOS source-follower shunt feedback for the 50 Ohm input match.
 
 What sets it apart is wake-up. Every gate in the signal path is biased through 150 kOhm behind a coupling capacitor, which gives time constants of microseconds. For a 10-cycle pulse (fs) after enable, fast-settle switches tie each slow gate to its bias line, boost legs drive the lines and the input node, and a small sequencer times the pulse from the 24 MHz system clock. The amplifier then reaches its settled gain 0.48 us after enable, where the bias resistors alone take 8.6 us (at tt with the extracted core, from the wake bench of the `make signoff` run named in the datasheet and from `make wake-nofs`).
 
@@ -22,6 +22,20 @@ What sets it apart is wake-up. Every gate in the signal path is biased through 1
       50 Ohm port --> in ----------------------------------> (25 pF DC block, four units)
 ```
 
+In micwake_rx the output buffer's place on the stack output is taken by the mixer, and the LO path runs from its own supply pin:
+
+```
+                       +------------------------------------------------------+
+   stack (lna_core) -->| iq_mixer: Mg (gate on vbn, fs switch) -> switch quad |--> ifi_p ifi_n ifq_p ifq_n
+                       |   four 25% LO phases -> four RC loads to vdd         |    (1 MHz IF, I and Q)
+                       +------------------------------------------------------+
+                                   ^ ^ ^ ^
+                       +-----------+-+-+-+--------------+
+   lo2_p, lo2_n ------>| lo_gen (vddlo): gated latches, |
+   (804 MHz, 50%)      | divide by two, four drivers    |
+                       +--------------------------------+
+```
+
 The feedback follower carries the whole matched input current, 200 uA peak at -30 dBm, so it runs at 124 uA in moderate inversion. At its first bias of 70 uA it cut off on every cycle of a -30 dBm tone and the input node rectified (see `doc/failures.md`). In power-down the core clamps its slow nodes (the Mn, Mp and Mfs gates, the input node and the stack output), so the supply current falls under 1 uA within a microsecond of enable falling.
 
 The LNA core is drawn by `layout/lna_core.py`, a short klayout.db script that places the kit's PCells and joins them with straight wires and via stacks. The chain's rows simulate its extracted netlist, and the other blocks from their schematics.
@@ -30,7 +44,7 @@ The LNA core is drawn by `layout/lna_core.py`, a short klayout.db script that pl
 
 ## Results
 
-`doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The rows below come from one whole run of `make signoff` on this machine, named in the datasheet, with the LNA core extracted from its layout, the bias generator, output buffer and switch drivers from their schematics, and the synthesised sequencer on the kit's standard cells in the wake, pd and pd_entry benches. The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
+`doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The LNA's rows below come from one whole run of `make signoff` on this machine before the receiver (of 186a0ac, named in the datasheet), with the LNA core extracted from its layout, the bias generator, output buffer and switch drivers from their schematics, and the synthesised sequencer on the kit's standard cells in the wake, pd and pd_entry benches. The LNA's figures in the `.ci/run` of 4bfc6f3 came out the same to the digits shown, except the wake-up rows, which that run could not read at ff_cold (see `doc/failures.md`). The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
@@ -54,6 +68,39 @@ The model's IIP3 stretch row is missed at ff_cold because the transistors themse
 The Verilog-A model (`model/micwake.va`) is fitted at each corner by the model bench from its own runs of the transistor chain, and then simulated in ngspice beside them. Its large-signal part is fitted by the model_tones bench to the transistors' IIP3 and to their P1dB as estimated from the settled drop at -30 dBm. `doc/model_records.md` holds the model's records outside CI: gain against input power from -60 to -10 dBm, the wake-up at 8 enable phases and 3 duty cycles with the sequencer in d_cosim, and one wake-up through d_cosim.
 
 The sequencer goes through the stock ORFS flow for ihp-sg13g2 (`make flow`, about 45 s on two threads) with its slow and fast corners and a 5% derate. Its self-checking testbench sweeps enable over a whole clock period in 10 ps steps, and its reset test starts every flop unknown, on the RTL and on the synthesised netlist.
+
+## The receiver
+
+micwake_rx takes the LNA core, bias generator and switch drivers of micwake and puts the I/Q mixer on the buffer's branch. The transconductor Mg is AC-coupled from the stack output and biased from the vbn line, so it mirrors Mn's current density (144 uA at tt). Its drain current runs through four NMOS switches, each closed for a quarter of the LO period, into four RC loads to vdd with their pole near 8 MHz. Mg, the switches and the loads share that one current, so I and Q cost no more than the buffer did. The pulses come in the order lo_ip, lo_qp, lo_in, lo_qn, so Q leads I by 90 degrees for a tone above the LO, and a tone at the 401 MHz image comes out with Q lagging and is rejected when I and Q are combined.
+
+lo_gen divides the 2xLO clock by two with a pair of static latches. Each latch's input gate is a NAND of one clock pin, the other latch's output and en, which is low for exactly one quarter of the LO period, so those four gates drive the switch drivers directly and every pulse edge comes from a clock edge. The I pulses therefore last as long as lo2_n is high and the Q pulses as long as lo2_p is high, and the quadrature follows the clock's duty. While en is low the latches are held, the driver supply is switched off and every switch gate is low, so a running synthesiser costs no current in power-down and the divider always starts in the same phase.
+
+| Pin | Level | Requirement |
+|---|---|---|
+| in | 0 V DC, RF | 50 Ohm input, DC-blocked inside |
+| ifi_p, ifi_n, ifq_p, ifq_n | about 1.06 V DC at tt | I and Q at 1 MHz IF, into the IF amplifier (0.5 pF to vss on each pin and 50 kOhm across each pair in the benches) |
+| lo2_p, lo2_n | CMOS levels of vddlo | 2xLO clock (804 MHz for a 402 MHz LO), complementary, 50 +- 2% duty at mid-swing, at most 25 ps between the crossings of lo2_p and lo2_n |
+| iref, en_d, fs_d | as in micwake | reference current and the sequencer's bias_en and fs |
+| vdd, vddlo, vss | 1.2 V, 1.2 V, 0 V | signal path and LO path supplies |
+
+The benches drive lo2_p and lo2_n from two 50 Ohm sources with 50 ps edges at exactly 50% duty. A 48% clock gives the I pulses 4% more time than the Q pulses, which the row at 48% holds to 25 dB of image rejection.
+
+The receiver's rows below come from the whole `.ci/run` on a clean clone of 4bfc6f3, with the LNA core extracted and the mixer, LO path, bias generator and switch drivers from their schematics, and the wake-up row from the `.ci/run` of d3af612, because the first run of that bench stopped at its time limit. The mismatch row samples the mixer and LO path alone, and the LO power row reads the lo_gen block bench (see the datasheet for why).
+
+| Row | Limit | Worst figure | At | Source |
+|---|---|---|---|---|
+| Conversion gain to 1 MHz IF, lesser of I and Q | at least 25 dB | 29.78 dB (31.74 dB at tt) | ss_hot | rx bench |
+| Image rejection, clock at 50% | at least 25 dB | 54.0 dB | ss_hot | rx bench |
+| Image rejection in 10 mismatch samples | at least 25 dB | 49.9 dB | tt | mixer bench |
+| Image rejection, clock at 48% (own row) | at least 25 dB | 29.8 dB | tt | rx bench |
+| S11 with the LO running (own row) | at most -8 dB | -11.5 dB | ss_hot | rx bench |
+| LO and 2xLO power at the in pin (own row) | at most -60 dBm | -122.4 dBm | ff_hot | rx bench |
+| Signal path power, vdd (own row) | at most 1.0 mW at tt | 0.959 mW | tt | rx bench |
+| LO path power, vddlo (own row) | at most 0.3 mW at tt | 0.275 mW | tt | lo_gen bench |
+| Wake-up of the IF envelope to 1 dB of a settled receiver (own row) | at most 2 us | not yet read, see below | tt only | rx_wake bench |
+| Power-down current, clock running, reference off (own row) | at most 1 uA at ff_hot | 0.353 uA | ff_hot | rx_pd bench |
+
+The receiver's wake-up row runs at tt only, because one rx_wake run, two receivers for 3 us with the 804 MHz clock, takes more than 50 CPU minutes. The other corners and the receiver's runs at the corner crossings stand in `signoff/pending`. With fs held low the receiver was not awake by the end of its run at ss_cold, 3 us after enable, where its IF envelope was still 59 dB below the settled receiver's (`make rx-wake-nofs`, 88 CPU minutes). The receiver's noise figure is an estimate, 5.5 dB at tt against 4.5 dB for the LNA into the mixer, because ngspice has no periodic noise analysis (`make rx-noise`), and its IIP3 at IF is -27.4 dBm at tt (`make rx-tones`). Both are records outside CI, named in the datasheet.
 
 ## Set-up
 
@@ -80,8 +127,11 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `make p1db` | gain against input power from -50 to -20 dBm at one corner; outside CI |
 | `make blocker` | the -15 dBm blocker transient at ff_hot; outside CI |
 | `make wake-nofs` | the wake bench with fs held low; outside CI |
+| `make rx-wake-nofs` | the receiver's wake-up with fs held low, at ss_cold unless RX_NOFS_CORNER says otherwise; outside CI |
+| `make rx-tones` | two tones at 403.0 and 403.2 MHz, -40 dBm each, through the receiver, IIP3 read at IF over 5 us; outside CI |
+| `make rx-noise` | the receiver's noise figure estimate from .noise; outside CI |
 
-The last `make signoff` on this machine (of 186a0ac) took 27.6 minutes on 8 cores (129 CPU minutes), while make p1db and the model's record runs shared the cores. A whole `.ci/run` on a clean clone of a8fa671, with the build and pytest, took 29.1 minutes (156 CPU minutes).
+A whole `.ci/run` on a clean clone of 4bfc6f3, with an empty HOME beside a copy of the shared folder, gave every receiver row above and the LNA's rows, but failed on two runs: the wake bench's sequencer run, which that commit had split from the chain, stopped at ff_cold on a too small timestep, and the rx_wake run stopped at its 60 minute limit (both in `doc/failures.md`). d3af612 gave the sequencer run a 0.1 ns step and rx_wake 90 minutes, but in its own `.ci/run` the sequencer run then overran the 600 s that the split bench allowed it, so the commit after it puts the wake bench back as it was. That last state has not been through a whole `.ci/run` on this machine. By the runs' own logs, the receiver adds about 3 CPU minutes for each of the six rx runs, 1.4 for each of the ten mixer samples and more than 50 for the rx_wake run, so the whole CI comes to an estimated 260 CPU minutes, well over the plan's 180, with the rx_wake run and the faults after it as the longest path (an estimated 100 minutes of wall time on 8 cores). Before the receiver, `make signoff` of 186a0ac took 27.6 minutes on 8 cores and 129 CPU minutes.
 
 ## Layout of the project
 

@@ -80,7 +80,7 @@ Run: make signoff finished 2026-12-23 20:58 UTC on the tree of commit 186a0ac
 
 ## Other figures
 
-The figures below sit beside the rows. Those marked "signoff run" come from the same `make signoff` run as the row table, the others from the make targets named, all with the extracted core.
+The figures below sit beside the rows. Those marked "signoff run" come from the `make signoff` run of 2026-12-23 20:58 UTC on the tree of commit 186a0ac, before the receiver, the others from the make targets named, all with the extracted core.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
@@ -98,6 +98,56 @@ The figures below sit beside the rows. Those marked "signoff run" come from the 
 | Sequencer, routed | 30 cells, 604 um2 of cells, setup slack 32.1 ns, hold slack 0.136 ns, no route violations | slow and fast Liberty, 5% derate | flow bench, signoff run |
 
 Duty cycling saves energy whenever the gap between bursts is longer than the wake-up energy over the power that sleeping saves. With fast-settle that is about half a microsecond, so at any practical duty cycle the front end costs little more than its on-time. Without fast-settle the same break-even gap is about 10 us, and the wake-up itself takes 8.6 us of every burst.
+
+## Receiver
+
+micwake_rx is the LNA core, bias generator and switch drivers of micwake with the I/Q mixer (iq_mixer) in place of the output buffer and the LO path (lo_gen) on its own supply. Its rows are in the table above, from the rx, mixer, rx_wake, rx_pd and lo_gen benches. The tone is 403 MHz at -50 dBm available and the LO 402 MHz, so I and Q come out at 1 MHz. Conversion gain is the differential IF amplitude over the 403 MHz amplitude at the matched `in` pin, the lesser of I and Q. Image rejection comes from the amplitude ratio g of Q to I and the signed phase error p of Q against its expected +90 degrees, as (1 + 2 g cos p + g^2) / (1 - 2 g cos p + g^2).
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in | input | 0 V DC | RF input from a 50 Ohm source, DC-blocked inside |
+| ifi_p, ifi_n | output | about 1.06 V DC at tt | I at IF, differential |
+| ifq_p, ifq_n | output | about 1.06 V DC at tt | Q at IF, differential, leading I by 90 degrees for a tone above the LO |
+| lo2_p, lo2_n | input | vddlo logic | 2xLO clock, complementary, 50 +- 2% duty at mid-swing, at most 25 ps between the crossings |
+| iref, en_d, fs_d | input | as micwake | reference current, bias enable and fast-settle pulse |
+| vdd, vddlo, vss | supply | 1.2 V, 1.2 V, 0 V | signal path and LO path supplies |
+
+| Load | Value |
+|---|---|
+| IF amplifier input, in the benches | 0.5 pF to vss on each output, 50 kOhm across each pair |
+| 2xLO source, in the benches | 50 Ohm each, 50 ps edges, exactly 50% duty |
+
+The receiver's rows below come from the whole `.ci/run` on a clean clone of commit 4bfc6f3 (2026-12-24, micwake configuration), with the LNA core extracted and the other blocks from their schematics, except the wake-up row, whose run in that CI stopped at the bench's 60 minute limit and which has not been read since. They are not yet in the generated table above, which is that of the `make signoff` run of 186a0ac, before the receiver.
+
+| Row | Limit | Worst | At | Source | Status |
+|---|---|---|---|---|---|
+| Conversion gain to 1 MHz IF, lesser of I and Q, typical corner | at least 25 dB | 31.74 dB | tt | rx bench, transistors, extracted core | met |
+| Conversion gain to 1 MHz IF, lesser of I and Q | at least 25 dB | 29.78 dB (29.78 to 33.21) | ss_hot | rx bench | met |
+| Image rejection, clock at 50% duty | at least 25 dB | 54.02 dB (54.02 to 60.44) | ss_hot | rx bench | met |
+| Image rejection of the mixer and LO path in each of 10 mismatch samples | at least 25 dB | 49.88 dB (49.88 to 70.06) | tt sample 5 | mixer bench, mixer and LO path schematics | met |
+| Signal path power from vdd, settled, LO and tone applied (own) | at most 1.0 mW | 0.959 mW | tt | rx bench | met |
+| LO path power from vddlo (own) | at most 0.3 mW | 0.275 mW | tt | lo_gen bench, LO path schematic | met |
+| Enable to IF envelope within 1 dB of a settled receiver, sequencer acting (own) | at most 2 us | not yet read | tt | rx_wake bench | not yet read |
+| Power-down current, all supplies, 2xLO clock running, reference off (own) | at most 1 uA | 0.353 uA | ff_hot | rx_pd bench | met |
+| S11 at 403 MHz with the LO running (own) | at most -8 dB | -11.48 dB (-23.94 to -11.48) | ss_hot | rx bench | met |
+| LO and 2xLO power at the in pin (own) | at most -60 dBm | -122.4 dBm | ff_hot | rx bench | met |
+| Image rejection with the 2xLO clock at 48% duty (own) | at least 25 dB | 29.80 dB | tt | rx bench | met |
+
+The receiver's decks run at reltol 1e-3 and trtol 20 with a 100 ps step limit, because the LO's edges set the time step (see the design failures). At tt the same rx deck at the configuration's reltol 1e-4 and a 25 ps limit gave 31.85 dB of conversion gain against 31.74 dB, S11 of -16.41 dB against -16.28 dB, 29.97 dB of image rejection at 48% duty against 29.80 dB, 0.960 mW against 0.959 mW for the signal path and 0.272 mW against 0.264 mW for the LO path. The LO power row therefore reads the lo_gen block bench, which runs at the configuration's tolerance with 5 ps steps, and the rx bench's own LO power is printed beside it.
+
+Other receiver figures, with the extracted core unless a block bench is named:
+
+| Figure | Value | Corner | Source and run |
+|---|---|---|---|
+| Receiver IIP3 at IF, tones at 403.0 and 403.2 MHz, -40 dBm each | -27.4 dBm (Q), -27.2 dBm (I); third-order products -23.3 to -27.1 dBc | tt | `make rx-tones` (signoff sim of the rx_tones bench on the tree of e440f2b with a 25 ps step limit, where the committed deck takes 100 ps), 1310 CPU s |
+| Noise figure of the LNA into the mixer, at the stack output | 4.50 dB | tt | `make rx-noise` on the tree of e440f2b, .noise |
+| Receiver noise figure, estimate | 5.46 dB | tt | same run: the LNA's figure plus Mg's drain noise folded by the LO waveform and the IF loads' noise, referred back through 0.45 gm R_IF and the stack's gain (gm of Mg 2.47 mS from the operating point, gamma of 1, devices at 300 K). ngspice has no periodic noise analysis, so this is an estimate, not a simulation of the switching mixer |
+| Receiver wake-up with fs held low | 2.99 us, the end of the run: 3 us after enable the IF envelope was still 59 dB below the settled receiver's | ss_cold | `make rx-wake-nofs` (signoff sim of the rx_wake_nofs bench on the tree of 4bfc6f3), 5255 CPU s |
+| LO pulses | 639 ps wide at mid-swing, 621.9 ps apart in the order lo_ip, lo_qp, lo_in, lo_qn; edges 40 ps at tt, 57 ps at ss_cold and 60 ps at ss_hot | tt, ss_cold, ss_hot | lo_gen block bench (schematic, each output on a 20 um switch gate), signoff sim on the tree of e440f2b |
+| LO path current | 229 uA at tt, 204 uA at ss_cold and ss_hot | | same lo_gen runs |
+| Mixer branch current | 144 uA at tt, 110 uA at ss_cold, 187 uA at ff_hot | | iq_mixer_block bench (schematic, ideal LO pulses), first cut of iq_mixer |
+
+The two-tone figure is about 8 dB below the LNA's own IIP3 of -19.4 dBm at tt. The mixer's transconductor sees the stack's 22 dB of gain, about 80 mV of peak swing on its gate for two -40 dBm tones, which makes it the likely limit, although the stages' shares were not separated. No row holds the receiver's linearity; it is recorded here for the IF amplifier's design.
 
 ## Behavioural model
 
@@ -117,7 +167,7 @@ The envelope is a first-order state on an internal node written with ddt, with n
 
 ## Plots
 
-The plots are drawn by datasheet/plots.py in `make datasheet` (run of 2026-12-23 21:15 UTC on 186a0ac), and each caption names its bench. The gain, S11 and noise sweeps are that run's own; the wake-up with fast-settle is the wake bench of the signoff run named above the row table; the wake-up with fs held low and the transistor points of the compression plot are the `make wake-nofs` and `make p1db` runs named under Other figures; the model curve is `make model-compress` on the same commit (its record in doc/model_records.md).
+The plots are drawn by datasheet/plots.py in `make datasheet` (run of 2026-12-23 21:15 UTC on 186a0ac), and each caption names its bench. The gain, S11 and noise sweeps are that run's own; the wake-up with fast-settle is the wake bench of that `make signoff` run of 186a0ac, with the sequencer on the kit's cells; the wake-up with fs held low and the transistor points of the compression plot are the `make wake-nofs` and `make p1db` runs named under Other figures; the model curve is `make model-compress` on the same commit (its record in doc/model_records.md).
 
 ![Gain and S11](gain_s11.png)
 

@@ -69,3 +69,43 @@ With the tones deck run at every corner inside model_tones, the transistor chain
 
 ## Flow stopped under make test
 In the first CI run with the flow bench, ORFS stopped on "No rule to make target 2_1_floorplan.sdc", while the same flow passed from `make signoff` and `make flow`. `make test` runs pytest and the sign-off runs with -j2, and the parent's job server reached ORFS through MAKEFLAGS, so its stages ran in parallel and raced. A two-target makefile run with -j2 repeats it. logic/flow.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL for ORFS.
+
+## Receiver
+
+The entries below were met while building the receiver, micwake_rx. Their figures come from the block benches (lo_gen, iq_mixer_block) on the schematic and from the rx, mixer and wake benches with the extracted core, at tt unless a corner is named.
+
+## LO path first cut too slow and too hungry
+The first lo_gen had clocked-inverter latches, a separate gate for the 804 MHz clock and NAND3 gates for the 25% phases. It drew 288 uA at tt against the 250 uA budget and gave 77 and 97 ps edges at ss_cold. The clock lines alone took 63 uA, and each latch node carried four gate inputs, so its edges took 300 to 430 ps. Each latch's input gate is now a NAND of its clock pin, its data and en, which is low for exactly one 25% slot, so those four gates drive the switch drivers directly and the separate phase gating and clock distribution are gone. Both sides of each latch carry the same load (a tied third input opposite the en input), which also removed a 625/619 ps alternation of the quarter spacings that the one-sided reset devices had caused.
+
+## Divider stopped at ss_cold with 0.5 um latch gates
+With 0.5 um devices in the latch NAND gates, the divider at ss_cold stopped dividing and put out a pulse every 2xLO period, while the widths and spacings the bench printed still looked right and the current rose to 347 uA. The latch gates are now 1 um (0.7 um was the smallest that worked), and the lo_gen bench prints the LO period as a check that the divider divides.
+
+## LO drivers leaked in power-down
+At ff_hot lo_gen drew 130 nA in power-down, 100 nA of it in the driver PMOS with their gates at vddlo. The drivers now take their supply through a header PMOS that turns off with enb, backed by a 4 pF decoupling capacitor, and the block draws 26 nA at ff_hot with the clock running (lo_gen bench).
+
+## LO power at the limit
+With drivers sized for a 30 um switch, the LO path drew 0.293 mW at tt in the receiver against the 0.3 mW row (rx bench at reltol 1e-4). The mixer's switches ended at 20 um, so the drivers were cut to 9 um PMOS and 4 um NMOS. The block now draws 229 uA at tt (0.275 mW), with edges of 57 ps at ss_cold and 60 ps at ss_hot into the 20 um switch (lo_gen bench).
+
+## Mixer branch current low
+Mg at 35 um drew 128 uA at tt instead of the 140 to 150 uA planned. Its drain sits near 0.63 V against Mn's 0.75 V, so drain-induced barrier lowering helps it less than it helps Mn at the same density. Mg is now 40 um and draws 144 uA.
+
+## Mixer start-up kick
+With every LO phase low at the operating point, the switch node jumped 0.6 V at the first pulse and kicked the Mg gate by several mV through Cgd, and the gate recovers through 150 kOhm and 1.5 pF in 230 ns, so the branch current still read 1% high 0.3 us in. The receiver's settled benches now start with lo2_n high and the divider in the state that selects lo_ip, so Mg's drain starts at its running level.
+
+## Mixer fast-settle gate too small
+With 4 um halves, the Mg gate trailed vbn by 2 mV when fs fell at ss_cold, because the stack output still moved in the last 70 ns of fs and pulled the gate through the coupling capacitor. The halves are now 8 um, and the error is 0.14 mV.
+
+## Shortened wake run read an unsettled chain
+To cut the wake bench's CPU time, enable was moved to 0.5 us and the run cut to 4.5 us. At tt the power row then read 0.936 mW instead of 0.966 mW and the gain 19.05 dB instead of 19.17 dB. The chain's supply current swings slowly after fs ends, from 804 uA at 0.5 us after enable down to 773 uA at 3 us and back to 803 uA at 5.5 us (wake bench, tt), so a reading 3 to 4 us after enable is not settled. The run keeps its 7 us. The swing itself is within the power row at tt; its cause was not traced.
+
+## Receiver benches too slow at the configuration's tolerance
+The first rx run, 0.8 us with the 804 MHz clock, took 11 CPU minutes at tt. The extracted core alone holds 137 of the receiver's 256 transistors (its fingers come out as separate devices), and the LO's edges made ngspice take about 140 time points per 2xLO period at reltol 1e-4. The receiver's decks now run at reltol 1e-3 with trtol 20, which takes 40% of the points, and settle for 0.15 us instead of 0.3 us. Against the same deck at 1e-4 (tt), conversion gain, S11 and the 48% duty image rejection agree within 0.03 dB, and the LO power reads 2% low (0.287 against 0.293 mW), which the datasheet states beside the row.
+
+## Receiver wake-up record timed out
+The first `make rx-wake-nofs` run at ss_cold, with the receiver decks' first 25 ps step limit, had not finished after the bench's 60 minutes, and gave no figure. The decks now take a 100 ps limit, and the fs-held-low bench has 120 minutes.
+
+## Sequencer apart from the wake chain saved nothing
+To pay for the receiver, the wake bench was split: the chain with the sequencer's RTL in d_cosim (3.7 CPU minutes at tt), and the sequencer's cells alone on the same clock and enable for their share of the power (at tt the power row read 0.9663 mW against 0.9661 mW with the cells in the chain). With a 1 ns step limit the cells' run stopped at ff_cold on a too small timestep inside the enable AND cell. With the 0.1 ns limit that the cells had inside the chain it ran for more than 10 minutes a corner and overran the 600 s that the split bench allowed it, so the split cost as much as the chain with the cells in it. The wake bench is back as it was, and the CI time that it was meant to save is not saved.
+
+## Receiver wake-up run longer than planned
+One rx_wake run at tt, two receivers for 3 us with the extracted core in each, took more than 50 CPU minutes against the half hour estimated from the rx bench, and its first run in CI stopped unfinished at the bench's 60 minute limit. The limit is now 90 minutes, and the row runs at tt only.
