@@ -1,6 +1,8 @@
 * micwake_rx wake-up body, shared by the rx_wake benches: the woken receiver and a settled reference
 * The LO edges set the time step. A relative tolerance of 1e-3 with trtol=20 takes a third of the
-* steps that the configuration's 1e-4 takes.
+* steps that the configuration's 1e-4 takes. In a circuit with XSPICE devices (the sequencer's
+* bridges) ngspice lowers trtol to 1 unless xtrtol is set, which more than doubles the run, so
+* xtrtol gives back the rx bench's 20.
 .options reltol=1e-3 trtol=20
 .include ../ip/micwake_rx.spice
 
@@ -42,6 +44,7 @@ rrifq rifq_p rifq_n 50k
 .ic v(xref.xlo.m)={vdd} v(xref.xlo.mb)=0 v(xref.xlo.s)=0 v(xref.xlo.sb)={vdd}
 
 .control
+set xtrtol=20
 save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(rifi_p) v(rifi_n) v(rifq_p) v(rifq_n) v(xdut.fs)
 tran 25p 3.15u 0 100p
 rusage time
