@@ -11,10 +11,10 @@ aseq [clk_d rst_n_d enable_d] [bias_en_d fs_raw_d ready_d] seq_rtl
 * fs_allow = 0 holds fs low, to show the wake-up without fast-settle
 vfs_allow fs_allow 0 {fs_allow * vddd}
 aallow [fs_allow] [fs_allow_d] seq_adc
-afs [fs_raw_d fs_allow_d] fs_d fs_and
+afs [fs_raw_d fs_allow_d] fs_gate_d fs_and
 .model fs_and d_and rise_delay=10p fall_delay=10p
 
-adac [bias_en_d fs_d ready_d] [bias_en_o fs_o ready] seq_dac
+adac [bias_en_d fs_gate_d ready_d] [bias_en_o fs_o ready] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=100p t_fall=100p
 
 * The sequencer's outputs reach the macro through a cell-like output resistance.

@@ -20,16 +20,19 @@ xmre mrn s vddlo vddlo sg13_lv_pmos w=0.5u l=0.13u
 xmrf mrn en vddlo vddlo sg13_lv_pmos w=0.5u l=0.13u
 
 * master latch
-* en low sets m high. The mb gate has a tied third input so that both sides keep the
-* same delay.
-xmma m mb mma vss sg13_lv_nmos w=1u l=0.13u     $ settles within a pulse at ss_cold, 0.5 um does not
-xmmb mma msn mmb vss sg13_lv_nmos w=1u l=0.13u
-xmmc mmb en vss vss sg13_lv_nmos w=1u l=0.13u
+* en low sets m high. The mb gate has a tied third input, so that both set inputs see the
+* same load. The m side pulls down about 1.5 times as hard as the mb side: when a start-up
+* leaves both slave outputs high, msn and mrn end together and leave m and mb both high, and a
+* symmetric latch at ss_cold cannot leave that point within a pulse, so the divider then runs
+* at 2xLO. The skew resolves it to m low within the pulse.
+xmma m mb mma vss sg13_lv_nmos w=2u l=0.13u     $ strong side; 1 um settles within a pulse at ss_cold, 0.5 um does not
+xmmb mma msn mmb vss sg13_lv_nmos w=1u l=0.13u  $ as xmbb, so msn and mrn carry equal loads
+xmmc mmb en vss vss sg13_lv_nmos w=2u l=0.13u   $ strong side
 xmmd m mb vddlo vddlo sg13_lv_pmos w=1u l=0.13u
 xmme m msn vddlo vddlo sg13_lv_pmos w=1u l=0.13u
 xmmf m en vddlo vddlo sg13_lv_pmos w=0.5u l=0.13u   $ static input
 xmba mb m mba vss sg13_lv_nmos w=1u l=0.13u
-xmbb mba mrn mbb vss sg13_lv_nmos w=1u l=0.13u
+xmbb mba mrn mbb vss sg13_lv_nmos w=1u l=0.13u  $ as xmmb
 xmbc mbb vddlo vss vss sg13_lv_nmos w=1u l=0.13u
 xmbd mb m vddlo vddlo sg13_lv_pmos w=1u l=0.13u
 xmbe mb mrn vddlo vddlo sg13_lv_pmos w=1u l=0.13u
@@ -50,15 +53,16 @@ xsre srn mb vddlo vddlo sg13_lv_pmos w=0.5u l=0.13u
 xsrf srn en vddlo vddlo sg13_lv_pmos w=0.5u l=0.13u
 
 * slave latch, en low sets sb high
+* Skewed as the master, with the sb side the strong one, so both outputs high resolve to sb low.
 xsma s sb sma vss sg13_lv_nmos w=1u l=0.13u
-xsmb sma ssn smb vss sg13_lv_nmos w=1u l=0.13u
+xsmb sma ssn smb vss sg13_lv_nmos w=1u l=0.13u  $ as xsbb, so ssn and srn carry equal loads
 xsmc smb vddlo vss vss sg13_lv_nmos w=1u l=0.13u
 xsmd s sb vddlo vddlo sg13_lv_pmos w=1u l=0.13u
 xsme s ssn vddlo vddlo sg13_lv_pmos w=1u l=0.13u
 xsmf s vddlo vddlo vddlo sg13_lv_pmos w=0.5u l=0.13u
-xsba sb s sba vss sg13_lv_nmos w=1u l=0.13u
+xsba sb s sba vss sg13_lv_nmos w=2u l=0.13u     $ strong side
 xsbb sba srn sbb vss sg13_lv_nmos w=1u l=0.13u
-xsbc sbb en vss vss sg13_lv_nmos w=1u l=0.13u
+xsbc sbb en vss vss sg13_lv_nmos w=2u l=0.13u   $ strong side
 xsbd sb s vddlo vddlo sg13_lv_pmos w=1u l=0.13u
 xsbe sb srn vddlo vddlo sg13_lv_pmos w=1u l=0.13u
 xsbf sb en vddlo vddlo sg13_lv_pmos w=0.5u l=0.13u

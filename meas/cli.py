@@ -15,6 +15,16 @@ def parser(name, description):
     return result
 
 
+def receiver_parser(name, description, window=True):
+    """A parser with the receiver benches' tone and LO, and the start of the fitted window if asked."""
+    result = parser(name, description)
+    result.add_argument("--rf", type=float, required=True, help="tone frequency in Hz")
+    result.add_argument("--lo", type=float, required=True, help="LO frequency in Hz, below the tone")
+    if window:
+        result.add_argument("--start", type=float, required=True, help="start of the fitted window, in s")
+    return result
+
+
 def run(name, measure, arguments):
     """Print each figure as 'name = number', or a message and a non-zero exit if the input is bad."""
     if arguments.directory is None:

@@ -15,10 +15,7 @@ def measure(directory, rf, lo, start):
 
 
 def main(argv=None):
-    parser = cli.parser("mixer", "Image rejection and conversion gain from mixer.txt.")
-    parser.add_argument("--rf", type=float, required=True, help="tone frequency in Hz")
-    parser.add_argument("--lo", type=float, required=True, help="LO frequency in Hz, below the tone")
-    parser.add_argument("--start", type=float, required=True, help="start of the fitted window, in s")
+    parser = cli.receiver_parser("mixer", "Image rejection and conversion gain from mixer.txt.")
     arguments = parser.parse_args(argv)
     return cli.run("mixer", lambda args: measure(args.directory, args.rf, args.lo, args.start), arguments)
 

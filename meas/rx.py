@@ -35,10 +35,7 @@ def measure(directory, rf, lo, start, vdd, vddlo, rs=50.0):
 
 
 def main(argv=None):
-    parser = cli.parser("rx", "Conversion gain, image rejection, S11, LO leakage and power from rx.txt.")
-    parser.add_argument("--rf", type=float, required=True, help="tone frequency in Hz")
-    parser.add_argument("--lo", type=float, required=True, help="LO frequency in Hz, below the tone")
-    parser.add_argument("--start", type=float, required=True, help="start of the fitted window, in s")
+    parser = cli.receiver_parser("rx", "Conversion gain, image rejection, S11, LO leakage and power from rx.txt.")
     parser.add_argument("--vdd", type=float, required=True, help="vdd supply voltage in V")
     parser.add_argument("--vddlo", type=float, required=True, help="vddlo supply voltage in V")
     parser.add_argument("--rs", type=float, default=50.0, help="source resistance in Ohm")

@@ -57,10 +57,9 @@ def measure(directory, enable, rf, lo, settle=0.5e-6):
 
 
 def main(argv=None):
-    parser = cli.parser("rx_wake", "Receiver wake-up time against a settled copy, from rx_wake.txt.")
+    parser = cli.receiver_parser("rx_wake", "Receiver wake-up time against a settled copy, from rx_wake.txt.",
+                                 window=False)
     parser.add_argument("--enable", type=float, required=True, help="time at which enable rises, in s")
-    parser.add_argument("--rf", type=float, required=True, help="tone frequency in Hz")
-    parser.add_argument("--lo", type=float, required=True, help="LO frequency in Hz, below the tone")
     parser.add_argument("--settle", type=float, default=0.5e-6, help="settled span at the end of the run, in s")
     arguments = parser.parse_args(argv)
     return cli.run("rx_wake", lambda args: measure(args.directory, args.enable, args.rf, args.lo, args.settle),
