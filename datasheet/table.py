@@ -18,6 +18,7 @@ SOURCES = {
     "stab": "extracted layout",
     "mixer": "transistors, mixer and LO path schematics",
     "lo_gen": "transistors, LO path schematic",
+    "lo_gen_start": "transistors, LO path and switch driver schematics",
 }
 # Figures whose source differs from the rest of their bench
 FIGURE_SOURCES = {

@@ -44,7 +44,7 @@ The LNA core is drawn by `layout/lna_core.py`, a short klayout.db script that pl
 
 ## Results
 
-`doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The LNA's rows below come from one whole run of `make signoff` on this machine before the receiver (of 186a0ac, named in the datasheet), with the LNA core extracted from its layout, the bias generator, output buffer and switch drivers from their schematics, and the synthesised sequencer on the kit's standard cells in the wake, pd and pd_entry benches. The LNA's figures in the `.ci/run` of 4bfc6f3 came out the same to the digits shown, except the wake-up rows, which that run could not read at ff_cold (see `doc/failures.md`). The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
+`doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The LNA's rows below come from one whole run of `make signoff` on this machine before the receiver (of 186a0ac, named in the datasheet), with the LNA core extracted from its layout, the bias generator, output buffer and switch drivers from their schematics, and the synthesised sequencer on the kit's standard cells in the wake, pd and pd_entry benches. The LNA's figures in the `signoff run` of cfb94b7 and of fe766e0, with the receiver, came out the same to the digits shown. The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
@@ -85,22 +85,23 @@ lo_gen divides the 2xLO clock by two with a pair of static latches. Each latch's
 
 The benches drive lo2_p and lo2_n from two 50 Ohm sources with 50 ps edges at exactly 50% duty. A 48% clock gives the I pulses 4% more time than the Q pulses, which the row at 48% holds to 25 dB of image rejection.
 
-The receiver's rows below come from the whole `.ci/run` on a clean clone of 4bfc6f3, with the LNA core extracted and the mixer, LO path, bias generator and switch drivers from their schematics, and the wake-up row from the `.ci/run` of d3af612, because the first run of that bench stopped at its time limit. The mismatch row samples the mixer and LO path alone, and the LO power row reads the lo_gen block bench (see the datasheet for why).
+The receiver's rows below come from `signoff run signoff/micwake.toml` on fe766e0 (started 2026-12-24 08:14 UTC, SIGNOFF PASS), with the LNA core extracted and the mixer, LO path, bias generator and switch drivers from their schematics. The mismatch row samples the mixer and LO path alone, and the LO power row reads the lo_gen block bench (see the datasheet for why).
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
 | Conversion gain to 1 MHz IF, lesser of I and Q | at least 25 dB | 29.78 dB (31.74 dB at tt) | ss_hot | rx bench |
-| Image rejection, clock at 50% | at least 25 dB | 54.0 dB | ss_hot | rx bench |
-| Image rejection in 10 mismatch samples | at least 25 dB | 49.9 dB | tt | mixer bench |
-| Image rejection, clock at 48% (own row) | at least 25 dB | 29.8 dB | tt | rx bench |
+| Image rejection, clock at 50% | at least 25 dB | 56.1 dB | ss_cold | rx bench |
+| Image rejection in 10 mismatch samples | at least 25 dB | 47.1 dB | tt | mixer bench |
+| Image rejection, clock at 48% (own row) | at least 25 dB | 30.0 dB | tt | rx bench |
 | S11 with the LO running (own row) | at most -8 dB | -11.5 dB | ss_hot | rx bench |
-| LO and 2xLO power at the in pin (own row) | at most -60 dBm | -122.4 dBm | ff_hot | rx bench |
+| LO and 2xLO power at the in pin (own row) | at most -60 dBm | -117.3 dBm | ff_cold | rx bench |
 | Signal path power, vdd (own row) | at most 1.0 mW at tt | 0.959 mW | tt | rx bench |
-| LO path power, vddlo (own row) | at most 0.3 mW at tt | 0.275 mW | tt | lo_gen bench |
-| Wake-up of the IF envelope to 1 dB of a settled receiver (own row) | at most 2 us | not yet read, see below | tt only | rx_wake bench |
+| LO path power, vddlo (own row) | at most 0.3 mW at tt | 0.280 mW | tt | lo_gen bench |
+| Wake-up of the IF envelope to 1 dB of a settled receiver (own row) | at most 2 us | 0.482 us | tt only | rx_wake bench |
+| LO path copies that fail to start, of eight enabled at eight clock phases (own row) | 0 | 0 | every corner | lo_gen_start bench |
 | Power-down current, clock running, reference off (own row) | at most 1 uA at ff_hot | 0.353 uA | ff_hot | rx_pd bench |
 
-The receiver's wake-up row runs at tt only, because one rx_wake run, two receivers for 3 us with the 804 MHz clock, takes more than 50 CPU minutes. The other corners and the receiver's runs at the corner crossings stand in `signoff/pending`. With fs held low the receiver was not awake by the end of its run at ss_cold, 3 us after enable, where its IF envelope was still 59 dB below the settled receiver's (`make rx-wake-nofs`, 88 CPU minutes). The receiver's noise figure is an estimate, 5.5 dB at tt against 4.5 dB for the LNA into the mixer, because ngspice has no periodic noise analysis (`make rx-noise`), and its IIP3 at IF is -27.4 dBm at tt (`make rx-tones`). Both are records outside CI, named in the datasheet.
+The receiver's wake-up row runs at tt only in CI, because one rx_wake run, two receivers for 3 us with the 804 MHz clock, takes about 19 CPU minutes. Run outside CI on fe766e0, the other corners gave 0.465 us at ss_cold, 0.480 us at ss_hot, 0.475 us at ff_cold and 0.476 us at ff_hot, and they stand in `signoff/pending` with the receiver's runs at the corner crossings. The first such runs, on d0c0a11, found a fault that the settled benches could not show: at ss_cold and ss_hot the divider could start in a state that runs at 2xLO, with no IF at all, which the skewed latches of fe766e0 and the lo_gen_start row now cover (see `doc/failures.md`). With fs held low the receiver was not awake by the end of its run at ss_cold, 3 us after enable, where its IF envelope was still 47.8 dB below the settled receiver's (`make rx-wake-nofs` on fe766e0, 2199 CPU seconds on a loaded machine). The receiver's noise figure is an estimate, 5.5 dB at tt against 4.5 dB for the LNA into the mixer, because ngspice has no periodic noise analysis (`make rx-noise`), and its IIP3 at IF is -27.3 dBm at tt (`make rx-tones`, on d0c0a11, before the latch change). Both are records outside CI, named in the datasheet.
 
 ## Set-up
 
@@ -131,7 +132,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `make rx-tones` | two tones at 403.0 and 403.2 MHz, -40 dBm each, through the receiver, IIP3 read at IF over 5 us; outside CI |
 | `make rx-noise` | the receiver's noise figure estimate from .noise; outside CI |
 
-A whole `.ci/run` on a clean clone of 4bfc6f3, with an empty HOME beside a copy of the shared folder, gave every receiver row above and the LNA's rows, but failed on two runs: the wake bench's sequencer run, which that commit had split from the chain, stopped at ff_cold on a too small timestep, and the rx_wake run stopped at its 60 minute limit (both in `doc/failures.md`). d3af612 gave the sequencer run a 0.1 ns step and rx_wake 90 minutes, but in its own `.ci/run` the sequencer run then overran the 600 s that the split bench allowed it, so the commit after it puts the wake bench back as it was. That last state has not been through a whole `.ci/run` on this machine. By the runs' own logs, the receiver adds about 3 CPU minutes for each of the six rx runs, 1.4 for each of the ten mixer samples and more than 50 for the rx_wake run, so the whole CI comes to an estimated 260 CPU minutes, well over the plan's 180, with the rx_wake run and the faults after it as the longest path (an estimated 100 minutes of wall time on 8 cores). Before the receiver, `make signoff` of 186a0ac took 27.6 minutes on 8 cores and 129 CPU minutes.
+The last whole run: `signoff run` of both configurations on fe766e0 (2026-12-24 from 08:14 UTC, both SIGNOFF PASS, every row met, 5 of 5 faults caught in micwake and 1 of 1 in lna_core) took 57.8 minutes and 184 CPU minutes for micwake and under a minute for lna_core, on 8 cores that also carried five record runs of 36 CPU minutes each, so both figures are high. The run of cfb94b7 beside two record runs took 37.5 minutes and 161.5 CPU minutes with an rx_wake trial of 11 CPU minutes, where the committed deck takes 19 and the new lo_gen_start bench about 4. The whole CI, with the build and pytest (about 2 CPU minutes each), thus comes to about 180 CPU minutes, the plan's limit, with no margin. The wake bench (about 12 CPU minutes a corner) and model_tones (about 9 a corner) are most of it; attempts to make them cheaper are in `doc/failures.md`. On 8 cores the wall time is set by the rx_wake run: signoff starts it after the locked rows' runs, about 25 minutes in, and the faults run after it, so a quiet machine takes an estimated 45 to 50 minutes, not the 30 of the plan. Before the receiver, `make signoff` of 186a0ac took 27.6 minutes on 8 cores and 129 CPU minutes.
 
 ## Layout of the project
 

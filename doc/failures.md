@@ -108,4 +108,17 @@ The first `make rx-wake-nofs` run at ss_cold, with the receiver decks' first 25 
 To pay for the receiver, the wake bench was split: the chain with the sequencer's RTL in d_cosim (3.7 CPU minutes at tt), and the sequencer's cells alone on the same clock and enable for their share of the power (at tt the power row read 0.9663 mW against 0.9661 mW with the cells in the chain). With a 1 ns step limit the cells' run stopped at ff_cold on a too small timestep inside the enable AND cell. With the 0.1 ns limit that the cells had inside the chain it ran for more than 10 minutes a corner and overran the 600 s that the split bench allowed it, so the split cost as much as the chain with the cells in it. The wake bench is back as it was, and the CI time that it was meant to save is not saved.
 
 ## Receiver wake-up run longer than planned
-One rx_wake run at tt, two receivers for 3 us with the extracted core in each, took more than 50 CPU minutes against the half hour estimated from the rx bench, and its first run in CI stopped unfinished at the bench's 60 minute limit. The limit is now 90 minutes, and the row runs at tt only.
+One rx_wake run at tt, two receivers for 3 us with the extracted core in each, took more than 50 CPU minutes against the half hour estimated from the rx bench, and its first run in CI stopped unfinished at the bench's 60 minute limit. The cause is in ngspice: in a circuit that holds XSPICE devices (here the sequencer's bridges and d_cosim) it lowers trtol to 1, and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"), so the deck's trtol of 20 was never in force. Cut to 0.65 us, the deck took 729 CPU seconds at tt, and 299 with the reference receiver left out, against about 106 for the rx bench's one receiver, which holds no XSPICE device, in the signoff run of cfb94b7. The deck now sets ngspice's xtrtol to 20, the rx bench's trtol, and the whole run took 1148 CPU seconds at tt with a wake-up of 0.481 us (signoff sim of the rx_wake bench of d0c0a11).
+
+Tried on the 0.65 us deck and not kept: KLU (711 s), reltol 3e-3 with trtol 40 and a 200 ps limit (532 s, but looser than the rx bench), and a 400 ps step limit (732 s, because the LO's edges already set the step). One receiver run twice in one deck, woken and then held enabled from its operating point as the reference, took 653 CPU seconds in all at tt and read 0.481 us, but Icarus cannot be started a second time in one ngspice session ("This VVP simulation has already run and can not be reused"): d_cosim then warns of mismatched port counts, signoff takes the warning as a failed run, and at ss_cold the second run stalled. The deck keeps its two receivers side by side.
+
+## Wake bench cost
+The wake bench takes about 12 CPU minutes a corner (7 us with the sequencer on the kit's cells, a 0.1 ns step limit and reltol 1e-4), a third of CI. KLU saved nothing (800 s at tt on a loaded machine, against about 726 s for the same bench in the signoff run of cfb94b7 beside it). A 0.2 ns limit took 520 s, but read the chain's gain 0.52 dB low (18.65 dB against 19.17 dB at tt), because Gear damps a 403 MHz tone taken 12 times a period. The bench keeps its step.
+
+## Divider stuck at 2xLO after a start at the slow corners
+The rx_wake runs at the four other corners, made outside CI, gave no IF at all from the woken receiver at ss_cold and ss_hot, while the settled reference beside it was normal. The divider had started in a state with both slave outputs high: msn and mrn then pulse together, set m and mb both high and release them together, and the symmetric master latch, with 1 um devices at 1.08 V and 0 C, sits near its balance point for the whole next half period. Its outputs open both slave phase gates, which sets both slave outputs high again. The divider runs at 2xLO with all four switch pulses together, so I and Q carry no tone. The settled benches cannot show this, because they give the divider its state at t = 0. The rx_wake record with fs held low at ss_cold, 3 us after enable still 48 dB below the reference, was this fault and not a slow wake-up.
+
+A new bench, lo_gen_start, enables eight copies of the switch drivers and LO path from power-down an eighth of a 2xLO period apart. On the symmetric latches one copy of the eight stayed at 2xLO at ss_cold and at ss_hot, and none at tt, ff_cold and ff_hot. Each latch now has a strong side: the two pull-down devices that are not on the set input are 2 um on the m side and on the sb side, against 1 um elsewhere, while the devices on the set inputs stay 1 um on both sides so that the phase gates carry equal loads. A release from both high then resolves to m low and to sb low within the pulse, and all eight copies start at all five corners, which the row lo_gen_start holds. The LO path's power at tt rose from 0.275 to 0.280 mW (lo_gen bench). A first try with every pull-down device of both strong sides and the set-input devices at 2 um also started at every corner but drew 0.287 mW.
+
+## Sequencer's gated fs on an analog node of the same name
+In `benches/sequencer.inc` the digital output of the fs gate and the analog pin that the macro's fs_d takes had the same name, fs_d. ngspice took the two as one node and the analog fs_d sat at 3.28 V while fs was high, against the bridge's 1.2 V. In a plain deck of the sequencer alone at 1.08 V the pulse kept its timing (rising at 0.177 us before and after the change), but the switch drivers' input saw a level far above the supply. The digital net is now fs_gate_d, and the same deck shows fs_d at vddd. The benches that use this file are rx_wake, rx_wake_nofs, wake_nofs and the model bench's short wake run. The `make wake-nofs` and model records of 186a0ac were made before the change and were not run again.
