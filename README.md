@@ -101,7 +101,7 @@ The receiver's rows below come from `signoff run signoff/micwake.toml` on fe766e
 | LO path copies that fail to start, of eight enabled at eight clock phases (own row) | 0 | 0 | every corner | lo_gen_start bench |
 | Power-down current, clock running, reference off (own row) | at most 1 uA at ff_hot | 0.353 uA | ff_hot | rx_pd bench |
 
-The receiver's wake-up row runs at tt only in CI, because one rx_wake run, two receivers for 3 us with the 804 MHz clock, takes about 19 CPU minutes. Run outside CI on fe766e0, the other corners gave 0.465 us at ss_cold, 0.480 us at ss_hot, 0.475 us at ff_cold and 0.476 us at ff_hot, and they stand in `signoff/pending` with the receiver's runs at the corner crossings. The first such runs, on d0c0a11, found a fault that the settled benches could not show: at ss_cold and ss_hot the divider could start in a state that runs at 2xLO, with no IF at all, which the skewed latches of fe766e0 and the lo_gen_start row now cover (see `doc/failures.md`). With fs held low the receiver was not awake by the end of its run at ss_cold, 3 us after enable, where its IF envelope was still 47.8 dB below the settled receiver's (`make rx-wake-nofs` on fe766e0, 2199 CPU seconds on a loaded machine). The receiver's noise figure is an estimate, 5.5 dB at tt against 4.5 dB for the LNA into the mixer, because ngspice has no periodic noise analysis (`make rx-noise`), and its IIP3 at IF is -27.3 dBm at tt (`make rx-tones`, on d0c0a11, before the latch change). Both are records outside CI, named in the datasheet.
+The receiver's wake-up row runs at tt only in CI, because one rx_wake run, two receivers for 3 us with the 804 MHz clock, takes about 22 CPU minutes (1304 s in the `.ci/run` of c7140e8). Run outside CI on fe766e0, the other corners gave 0.465 us at ss_cold, 0.480 us at ss_hot, 0.475 us at ff_cold and 0.476 us at ff_hot, and they stand in `signoff/pending` with the receiver's runs at the corner crossings. The first such runs, on d0c0a11, found a fault that the settled benches could not show: at ss_cold and ss_hot the divider could start in a state that runs at 2xLO, with no IF at all, which the skewed latches of fe766e0 and the lo_gen_start row now cover (see `doc/failures.md`). With fs held low the receiver was not awake by the end of its run at ss_cold, 3 us after enable, where its IF envelope was still 47.8 dB below the settled receiver's (`make rx-wake-nofs` on fe766e0, 2199 CPU seconds on a loaded machine). The receiver's noise figure is an estimate, 5.5 dB at tt against 4.5 dB for the LNA into the mixer, because ngspice has no periodic noise analysis (`make rx-noise`), and its IIP3 at IF is -27.3 dBm at tt (`make rx-tones`, on d0c0a11, before the latch change). Both are records outside CI, named in the datasheet.
 
 ## Set-up
 
@@ -132,7 +132,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `make rx-tones` | two tones at 403.0 and 403.2 MHz, -40 dBm each, through the receiver, IIP3 read at IF over 5 us; outside CI |
 | `make rx-noise` | the receiver's noise figure estimate from .noise; outside CI |
 
-The last whole run: `signoff run` of both configurations on fe766e0 (2026-12-24 from 08:14 UTC, both SIGNOFF PASS, every row met, 5 of 5 faults caught in micwake and 1 of 1 in lna_core) took 57.8 minutes and 184 CPU minutes for micwake and under a minute for lna_core, on 8 cores that also carried five record runs of 36 CPU minutes each, so both figures are high. The run of cfb94b7 beside two record runs took 37.5 minutes and 161.5 CPU minutes with an rx_wake trial of 11 CPU minutes, where the committed deck takes 19 and the new lo_gen_start bench about 4. The whole CI, with the build and pytest (about 2 CPU minutes each), thus comes to about 180 CPU minutes, the plan's limit, with no margin. The wake bench (about 12 CPU minutes a corner) and model_tones (about 9 a corner) are most of it; attempts to make them cheaper are in `doc/failures.md`. On 8 cores the wall time is set by the rx_wake run: signoff starts it after the locked rows' runs, about 25 minutes in, and the faults run after it, so a quiet machine takes an estimated 45 to 50 minutes, not the 30 of the plan. Before the receiver, `make signoff` of 186a0ac took 27.6 minutes on 8 cores and 129 CPU minutes.
+The last whole run: `.ci/run` on a clean clone of c7140e8 beside a copy of the shared folder, with an empty HOME, on an otherwise idle machine with 8 cores (2026-12-24 from 09:23 UTC): pytest 207 passed, lna_core SIGNOFF PASS with 1 of 1 faults caught, micwake SIGNOFF PASS with every row met and 5 of 5 faults caught, in 45.8 minutes of wall time and 204 CPU minutes. That is over the plan's 180 CPU minutes and 30 minutes of wall time, and stands in `signoff/pending` as ci_cost. The wake bench (about 12 CPU minutes a corner) and model_tones (about 9 a corner) are most of it, and the receiver adds about 50 (rx_wake 22 at tt, six rx runs of under 2 each, ten mixer samples of under 1 each, lo_gen_start 4); the attempts to make the long benches cheaper are in `doc/failures.md`. The wall time is set by the rx_wake run, which signoff starts only after the locked rows' runs, about 19 minutes in, and the faults run after it. Before the receiver, `make signoff` of 186a0ac took 27.6 minutes on 8 cores and 129 CPU minutes.
 
 ## Layout of the project
 
