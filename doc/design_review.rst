@@ -207,7 +207,7 @@ The stacked I/Q mixer and its LO path were reviewed as a plan, before any circui
      - A master-slave divider spaces its outputs by the clock's high time, so a 45% clock gives 22.1 dB of image rejection at every corner.
      - serious
      - The lo2 port requires 50 +- 2% duty at mid-swing and at most 25 ps between the crossings of lo2_p and lo2_n (README and datasheet pin tables). The bench clocks are exactly 50%. Each pulse of lo_gen takes its edges from one clock pin, so the I pulses follow lo2_n's high time and the Q pulses lo2_p's.
-     - Row rx_irr_duty48 at tt (rx bench with the clock at 48%); the rx runs at 48% at every corner gave 29.6 to 30.2 dB
+     - Row rx_irr_duty48 at tt (rx bench with the clock at 48%, extracted core), 30.0 dB in the signoff run of fe766e0; a known-answer pytest case for the IRR code (g = 1.171 at zero phase error reads 22.1 dB)
    * - R13
      - With the phase error taken unsigned, a swapped Q pair reads as good quadrature, and the receiver takes the image at full gain while every row is met.
      - serious

@@ -101,7 +101,7 @@ The receiver's rows below come from `signoff run signoff/micwake.toml` on fe766e
 | LO path copies that fail to start, of eight enabled at eight clock phases (own row) | 0 | 0 | every corner | lo_gen_start bench |
 | Power-down current, clock running, reference off (own row) | at most 1 uA at ff_hot | 0.353 uA | ff_hot | rx_pd bench |
 
-The receiver's wake-up row runs at tt only in CI, because one rx_wake run, two receivers for 3 us with the 804 MHz clock, takes about 22 CPU minutes (1304 s in the `.ci/run` of c7140e8). Run outside CI on fe766e0, the other corners gave 0.465 us at ss_cold, 0.480 us at ss_hot, 0.475 us at ff_cold and 0.476 us at ff_hot, and they stand in `signoff/pending` with the receiver's runs at the corner crossings. The first such runs, on d0c0a11, found a fault that the settled benches could not show: at ss_cold and ss_hot the divider could start in a state that runs at 2xLO, with no IF at all, which the skewed latches of fe766e0 and the lo_gen_start row now cover (see `doc/failures.md`). With fs held low the receiver was not awake by the end of its run at ss_cold, 3 us after enable, where its IF envelope was still 47.8 dB below the settled receiver's (`make rx-wake-nofs` on fe766e0, 2199 CPU seconds on a loaded machine). The receiver's noise figure is an estimate, 5.5 dB at tt against 4.5 dB for the LNA into the mixer, because ngspice has no periodic noise analysis (`make rx-noise`), and its IIP3 at IF is -27.3 dBm at tt (`make rx-tones`, on d0c0a11, before the latch change). Both are records outside CI, named in the datasheet.
+The receiver's wake-up row runs at tt only in CI, because one rx_wake run, two receivers for 3 us with the 804 MHz clock, takes about 22 CPU minutes (1304 s in the `.ci/run` of c7140e8). Run outside CI on fe766e0 (signoff sim, extracted core, the other blocks from their schematics), the other corners gave 0.465 us at ss_cold, 0.480 us at ss_hot, 0.475 us at ff_cold and 0.476 us at ff_hot, and they stand in `signoff/pending` with the receiver's runs at the corner crossings. The first such runs, on d0c0a11, found a fault that the settled benches could not show: at ss_cold and ss_hot the divider could start in a state that runs at 2xLO, with no IF at all, which the skewed latches of fe766e0 and the lo_gen_start row now cover (see `doc/failures.md`). With fs held low the receiver was not awake by the end of its run at ss_cold, 3 us after enable, where its IF envelope was still 47.8 dB below the settled receiver's (`make rx-wake-nofs` on fe766e0, 2199 CPU seconds on a loaded machine). The receiver's noise figure is an estimate, 5.5 dB at tt against 4.5 dB for the LNA into the mixer, because ngspice has no periodic noise analysis (`make rx-noise`), and its IIP3 at IF is -27.3 dBm at tt (`make rx-tones`, on d0c0a11, before the latch change). Both are records outside CI, named in the datasheet.
 
 ## Set-up
 
