@@ -44,15 +44,20 @@ flow:
 seq: build/logic/micwake_seq_synth.v
 	bash logic/seq.sh
 
-# pytest takes one core beside the sign-off runs
+# pytest and the short drawn-core run take a core each beside the long micwake run, which starts at once
 test: build
-	$(MAKE) --no-print-directory -j2 pytest signoff
+	$(MAKE) --no-print-directory -j3 --output-sync=target pytest signoff-core signoff-micwake
 
 pytest: build
 	python3 -m pytest -q tests
 
-signoff: build
+signoff: signoff-core signoff-micwake
+
+.PHONY: signoff-core signoff-micwake
+signoff-core: build
 	$(SIGNOFF) run signoff/lna_core.toml
+
+signoff-micwake: build
 	$(SIGNOFF) run $(CONFIG)
 
 # the whole chain at one corner, figures only
@@ -63,12 +68,22 @@ demo: build
 wake-nofs: build
 	$(SIGNOFF) sim $(CONFIG) wake_nofs --corner $(CORNER) --out build/signoff/wake_nofs
 
+# settling tail after a wake-up, to 8 us after enable, against a chain enabled from its operating
+# point; about 11 CPU minutes a corner, outside CI
+TAIL_CORNERS ?= tt ss_cold
+.PHONY: wake-tail
+wake-tail: build
+	for corner in $(TAIL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) wake_tail --corner $$corner --samples 0 --out build/signoff/wake_tail_$$corner || exit 1; done
+
 # shortest benches at the corner crossings, outside CI; CROSSINGS_JOBS=4 on an idle machine,
-# COMPARE=folder of an earlier crossings run, and the p1db and blocker runs recorded when present
+# CROSSINGS_BLOCKS=rx or lna runs one block's cases and keeps the other's in the run folder,
+# CROSSINGS_DOCUMENT writes the document elsewhere, COMPARE=folder of an earlier crossings run, and the p1db and blocker runs recorded when present
 CROSSINGS_JOBS ?= 2
 .PHONY: crossings
 crossings: build
 	python3 crossings/report.py --jobs $(CROSSINGS_JOBS) $(if $(SCHEMATIC),--schematic) $(if $(CROSSINGS_OUT),--out $(CROSSINGS_OUT)) \
+	  $(if $(CROSSINGS_BLOCKS),--blocks $(CROSSINGS_BLOCKS)) $(if $(CROSSINGS_DOCUMENT),--document $(CROSSINGS_DOCUMENT)) \
 	  $(if $(COMPARE),--compare $(COMPARE)) $(if $(wildcard build/signoff/p1db build/signoff/blocker),--large-signal $(wildcard build/signoff/p1db build/signoff/blocker))
 
 # large-signal records, outside CI: gain against input power at tt, blocker at ff_hot
@@ -80,8 +95,16 @@ blocker: build
 	$(SIGNOFF) sim $(CONFIG) blocker --corner ff_hot --samples 0 --out build/signoff/blocker
 
 # Receiver records, outside CI: wake-up with fs held low (it must take more than 2 us at ss_cold,
-# about 90 CPU minutes there),
+# about 15 CPU minutes there),
 # two-tone linearity at IF and the noise figure estimate at tt
+# rx_wake at the three corners outside CI (CI runs tt and ss_cold); make -j3 rx-wake-corners
+RX_WAKE_CORNERS = ss_hot ff_cold ff_hot
+.PHONY: rx-wake-corners $(addprefix rx-wake-,$(RX_WAKE_CORNERS))
+rx-wake-corners: $(addprefix rx-wake-,$(RX_WAKE_CORNERS))
+
+$(addprefix rx-wake-,$(RX_WAKE_CORNERS)): rx-wake-%: build
+	$(SIGNOFF) sim $(CONFIG) rx_wake --corner $* --samples 0 --out build/signoff/rx_wake_$*
+
 RX_NOFS_CORNER ?= ss_cold
 .PHONY: rx-wake-nofs rx-tones rx-noise
 rx-wake-nofs: build

@@ -1,41 +1,42 @@
-lo_gen: phase widths, spacing, edges and supply current at 804 MHz, then power-down
+lo_gen: phase widths, spacing, edges and supply current at 804 MHz into the mixer's switch gates, then power-down
+.include ../ip/ctrl_buf.spice
+.include ../ip/bias_gen.spice
+.include ../ip/iq_mixer.spice
 .include ../ip/lo_gen.spice
+.include ../ip/rx_wires.spice
+.param vdd=1.2 vddd=1.2 duty=0.5
 
-* clock shape
-* duty is the high time of lo2_p at mid-swing. lo2_n is lo2_p shifted by half a period and
-* a further skew, or with complement=1 the inverse of lo2_p, whose crossings coincide.
-.param duty=0.5 skew=0 complement=0
-.param tclk={1/804e6} tedge=50p
-.param pw_n={(complement*(1-duty) + (1-complement)*duty)*tclk - tedge}
-.param td_n={complement*(duty+0.5)*tclk}
+* powerdown=1 runs the power-down case
+.param powerdown=0
 
-* powerdown=1 runs the power-down case, wsw is the width of each mixer switch
-.param powerdown=0 wsw=20u
+* supplies and controls
+vdd vdd 0 {vdd}
+vddlo vddlo 0 {vdd + vddlo_offset}
+iref vdd iref 10u
+ven en_d 0 {vddd*(1-powerdown)}
+vfs fs_d 0 0
 
-* supplies and enable
-vddlo vddlo 0 {vdd}
-ven en 0 {vdd*(1-powerdown)}
-venb enb 0 {vdd*powerdown}
+xctrl en_d fs_d en enb fs fsb vdd 0 ctrl_buf
+xbias iref en enb fs fsb vbn vbp vbf vbb vbs vdd 0 bias_gen
 
-* 2LO clock through 50 Ohm
-* lo2_p starts half a period late, so both pins are low at t = 0 and both latches hold
-* their initial state through the operating point.
-vclkp srcp 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {duty*tclk-tedge} {tclk})
-vclkn srcn 0 pulse(0 {vdd} {td_n+skew} {tedge} {tedge} {pw_n} {tclk})
-rclkp srcp lo2_p 50
-rclkn srcn lo2_n 50
-xwclkp lo2_p 0 cparasitic c=20f
-xwclkn lo2_n 0 cparasitic c=20f
-
+.include lo2_clock.inc
 xdut lo2_p lo2_n en enb lo_ip lo_qp lo_in lo_qn vddlo 0 lo_gen
 
-* mixer switches, source and drain at their levels in the mixer
-vsw_s sw_s 0 0.55
-vsw_d sw_d 0 1.0
-xswip sw_d lo_ip sw_s 0 sg13_lv_nmos w={wsw} l=0.13u ng={wsw/5u}
-xswqp sw_d lo_qp sw_s 0 sg13_lv_nmos w={wsw} l=0.13u ng={wsw/5u}
-xswin sw_d lo_in sw_s 0 sg13_lv_nmos w={wsw} l=0.13u ng={wsw/5u}
-xswqn sw_d lo_qn sw_s 0 sg13_lv_nmos w={wsw} l=0.13u ng={wsw/5u}
+* the mixer as the receiver holds it, its input at the stack's DC level through the stack's
+* output impedance, and the wires between the cells
+vstack src 0 0.75
+rstack src a 597
+cstack src a 0.277p
+xmix a vbn lo_ip lo_qp lo_in lo_qn ifi_p ifi_n ifq_p ifq_n fs fsb en enb vdd 0 iq_mixer
+xwires a lo_ip lo_qp lo_in lo_qn ifi_p ifi_n ifq_p ifq_n 0 rx_wires
+
+* IF amplifier input
+cifip ifi_p 0 0.5p
+cifin ifi_n 0 0.5p
+cifqp ifq_p 0 0.5p
+cifqn ifq_n 0 0.5p
+rifi ifi_p ifi_n 50k
+rifq ifq_p ifq_n 50k
 
 * vddlo charge meter
 * fsup copies the vddlo current into csup, 1 V for each pC drawn. rsup only gives the
@@ -45,25 +46,27 @@ csup qsup 0 1p
 rsup qsup 0 1g
 
 * divider state at t = 0, the power-down state
+* With lo2_n high at t = 0 this puts lo_ip high at the operating point, so Mg's drain starts at
+* its running level. The IF loads still settle from there with 22 ns, so the reading starts at 90 ns.
 .ic v(xdut.m)={vdd} v(xdut.mb)=0 v(xdut.s)=0 v(xdut.sb)={vdd}
 
 .control
 save v(vddlo) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(qsup)
 let tlo = 2/804e6
 
-* running, read over four LO periods after 20 ns
-tran 2p 30n 0 5p
+* running, read over four LO periods after 90 ns
+tran 2p 100n 0 5p
 let nip = v(lo_ip) / v(vddlo)
 let nqp = v(lo_qp) / v(vddlo)
 let nin = v(lo_in) / v(vddlo)
 let nqn = v(lo_qn) / v(vddlo)
-let tend = 20n + 4 * tlo
-meas tran q_on1 find v(qsup) at=20n
+let tend = 90n + 4 * tlo
+meas tran q_on1 find v(qsup) at=90n
 meas tran q_on2 find v(qsup) at=$&tend
-let i_mean = (q_on2 - q_on1) * 1p / (tend - 20n)
+let i_mean = (q_on2 - q_on1) * 1p / (tend - 90n)
 
 * crossings from one lo_ip rise onwards, so the delays show the order
-meas tran t_ip when nip=0.5 rise=1 td=20n
+meas tran t_ip when nip=0.5 rise=1 td=90n
 meas tran t_qp when nqp=0.5 rise=1 td=$&t_ip
 meas tran t_in when nin=0.5 rise=1 td=$&t_qp
 meas tran t_qn when nqn=0.5 rise=1 td=$&t_in
@@ -112,11 +115,15 @@ if e_qn > fall_max_ps
   let fall_max_ps = e_qn
 end
 let fall_max_ps = fall_max_ps * 1e12
+let edge_max_ps = rise_max_ps
+if fall_max_ps > edge_max_ps
+  let edge_max_ps = fall_max_ps
+end
 let i_vddlo_ua = i_mean * 1e6
 let p_lo_mw = i_mean * v(vddlo)[0] * 1e3
 print width_ip_ps width_qp_ps width_in_ps width_qn_ps
 print ip_to_qp_ps qp_to_in_ps in_to_qn_ps qn_to_ip_ps lo_period_ps
-print rise_max_ps fall_max_ps i_vddlo_ua p_lo_mw
+print rise_max_ps fall_max_ps edge_max_ps i_vddlo_ua p_lo_mw
 
 * power-down, clock still running
 * The mean comes from the charge on csup over whole clock periods. An average of the
@@ -148,5 +155,6 @@ if v_qn > lo_pd_mv
 end
 let lo_pd_mv = lo_pd_mv * 1e3
 print i_pd_na lo_pd_mv
+rusage time
 .endc
 .end

@@ -1,12 +1,13 @@
 * lo_gen start-up: enable at eight phases of the 2xLO clock, each copy from power-down
 .include ../ip/ctrl_buf.spice
 .include ../ip/lo_gen.spice
+.include ../ip/rx_wires.spice
 .param vdd=1.2 vddd=1.2
 
 * Eight copies of the switch drivers and LO path, each with its own 50 Ohm clock resistors and
-* its four outputs on mixer switch gates. Their enables rise an eighth of a 2xLO period apart,
-* through the sequencer's 2 kOhm output with a 100 ps edge, so that one of them meets every part
-* of the clock cycle. A copy has started when lo_ip runs at the LO rate, not at 2xLO.
+* its four outputs on mixer switch gates through the LO wires. Their enables rise an eighth of a
+* 2xLO period apart, through the sequencer's 2 kOhm output with a 100 ps edge, so that one of them
+* meets every part of the clock cycle. A copy has started when lo_ip runs at the LO rate, not at 2xLO.
 .subckt start_copy en_d lo2p_src lo2n_src lo_ip lo_qp vdd vss
 rclkp lo2p_src lo2_p 50
 rclkn lo2n_src lo2_n 50
@@ -14,6 +15,7 @@ xwclkp lo2_p vss cparasitic c=20f
 xwclkn lo2_n vss cparasitic c=20f
 xctrl en_d vss en enb fs fsb vdd vss ctrl_buf
 xlo lo2_p lo2_n en enb lo_ip lo_qp lo_in lo_qn vdd vss lo_gen
+xwires vss lo_ip lo_qp lo_in lo_qn vss vss vss vss vss rx_wires   $ LO wires only
 vsw_s sw_s vss 0.55
 vsw_d sw_d vss 1.0
 xswip sw_d lo_ip sw_s vss sg13_lv_nmos w=20u l=0.13u ng=4

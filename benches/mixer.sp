@@ -3,6 +3,7 @@
 .include ../ip/bias_gen.spice
 .include ../ip/iq_mixer.spice
 .include ../ip/lo_gen.spice
+.include ../ip/rx_wires.spice
 .param vdd=1.2 vddd=1.2 duty=0.5
 
 * The LO edges set the time step. A relative tolerance of 1e-3 with trtol=20 takes a third of the
@@ -30,6 +31,7 @@ rstack src a 597
 cstack src a 0.277p
 
 xmix a vbn lo_ip lo_qp lo_in lo_qn ifi_p ifi_n ifq_p ifq_n fs fsb en enb vdd 0 iq_mixer
+xwires a lo_ip lo_qp lo_in lo_qn ifi_p ifi_n ifq_p ifq_n 0 rx_wires
 
 * IF amplifier input
 cifip ifi_p 0 0.5p

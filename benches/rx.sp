@@ -8,7 +8,7 @@
 
 * supplies and controls, enabled from the start
 vdd vdd 0 {vdd}
-vddlo vddlo 0 {vdd}
+vddlo vddlo 0 {vdd + vddlo_offset}
 iref vdd iref 10u
 ven en_d 0 {vddd}
 vfs fs_d 0 0
@@ -33,7 +33,9 @@ rifq ifq_p ifq_n 50k
 
 .control
 save v(src) v(in) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) i(vdd) i(vddlo)
-tran 25p 0.65u 0 100p
+* Image rejection is read over one whole IF period from 0.15 us. Over half a period it read 5 dB
+* above a whole period at tt and 15 dB below it at ss_cold.
+tran 25p 1.15u 0 100p
 rusage time
 
 let vsrc = v(src)

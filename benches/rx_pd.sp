@@ -4,7 +4,7 @@
 
 * supplies, and the sequencer's outputs low as in power-down
 vdd vdd 0 {vdd}
-vddlo vddlo 0 {vdd}
+vddlo vddlo 0 {vdd + vddlo_offset}
 ven en_d 0 0
 vfs fs_d 0 0
 

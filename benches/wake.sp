@@ -1,11 +1,15 @@
 * micwake wake: enable to settled gain with the sequencer acting through fast-settle
-.param vdd=1.2 vddd=1.2 t_enable=1u
+.param vdd=1.2 vddd=1.2 fs_allow=1 t_enable=1u
 .include wake_body.inc
-.include sequencer_cells.inc
+.include sequencer.inc
 
 .control
-save v(vdd) v(in) v(out) i(vdd) i(vddd) v(xdut.fs) v(xdut.vbb) v(xdut.vbf) v(xdut.vbn) v(xdut.vbp) v(xdut.vbs) v(xdut.xbuf.gb) v(xdut.xbuf.gbs) v(xdut.xcore.d) v(xdut.xcore.gf) v(xdut.xcore.gfs) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.xcore.x)
+* ngspice lowers trtol to 1 once the circuit holds XSPICE devices (the sequencer's bridges) unless
+* xtrtol is set, so xtrtol gives back the default trtol of 7 that the configuration runs at.
+set xtrtol=7
+save v(vdd) v(in) v(out) i(vdd) v(xdut.fs) v(xdut.vbb) v(xdut.vbf) v(xdut.vbn) v(xdut.vbp) v(xdut.vbs) v(xdut.xbuf.gb) v(xdut.xbuf.gbs) v(xdut.xcore.d) v(xdut.xcore.gf) v(xdut.xcore.gfs) v(xdut.xcore.gn) v(xdut.xcore.gp) v(xdut.xcore.x)
 tran 0.1n 7u 0 0.1n
+rusage time
 let half = v(vdd)[0] / 2
 
 * start state, enable low
@@ -78,9 +82,8 @@ print settle_gn_mv settle_gp_mv settle_gf_mv settle_gfs_mv settle_gb_mv settle_g
 let vin = v(in)
 let vout = v(out)
 let idd = -i(vdd)
-let iddd = -i(vddd)
 set wr_vecnames
 set wr_singlescale
-wrdata wake.txt vin vout idd iddd
+wrdata wake.txt vin vout idd
 .endc
 .end

@@ -22,12 +22,26 @@ SIGNOFF_CONFIG = "signoff/micwake.toml"
 LIMITS = "signoff/micwake.limits.toml"
 DOCUMENT = "doc/crossings.md"
 
-# shortest bench of each block
-BENCHES = ["ac", "noise", "stab", "pd", "pd_entry", "bias_gen_op", "wake", "compress"]
+# shortest benches of each block and the crossings where they run
+LNA_BENCHES = ["ac", "noise", "stab", "pd", "pd_entry", "bias_gen_op", "wake", "compress"]
+LNA_CORNERS = ["ff_hot_1v08", "ss_hot_bcs", "ff_cold_wcs", "sf", "fs"]
+RX_BENCHES = ["rx", "lo_gen", "lo_gen_start", "rx_pd"]
+RX_CORNERS = ["ss_cold_bcs", "ff_hot_1v08", "ff_cold_wcs"]
 
 # runs at locked corners
 MISMATCH = {"name": "mismatch", "benches": ["ac"], "corners": ["ss_hot", "ff_cold"], "samples": 30}
 REFERENCE = {"name": "reference", "benches": ["noise"], "corners": ["ss_hot"], "samples": 0}
+
+# Split supplies, 0.24 V apart with each at one end of the range: vddlo_offset moves vddlo from the
+# corner's vdd. The rx post reads p_lo_mw at vddlo = vdd, so the split runs leave it out.
+SPLIT_SUPPLY = 0.24
+SPLIT = [
+    {"name": "split_lo_high", "benches": ["rx", "rx_pd"], "corners": ["ff_hot_1v08", "ss_cold"],
+     "samples": 0, "at": {"vddlo_offset": SPLIT_SUPPLY}, "omit": ["rx.p_lo_mw"]},
+    {"name": "split_lo_low", "benches": ["rx", "rx_pd"], "corners": ["ff_hot", "ss_cold_1v32"],
+     "samples": 0, "at": {"vddlo_offset": -SPLIT_SUPPLY}, "omit": ["rx.p_lo_mw"]},
+]
+BLOCKS = ["lna", "rx"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|failed)(?:\s|$)")
@@ -43,6 +57,7 @@ class Run:
     bench: str
     corner: str
     samples: int
+    at: tuple = ()
     fault: str = ""
     figures: dict = field(default_factory=dict)
 
@@ -96,11 +111,25 @@ def crossing_corners():
     return corners
 
 
-def run_sets():
+def run_sets(blocks=BLOCKS):
     """One signoff sim a bench, so that a bench that signoff cannot start leaves the others standing."""
-    corners = [corner["name"] for corner in crossing_corners()]
-    crossings = [{"name": bench, "benches": [bench], "corners": corners, "samples": 0} for bench in BENCHES]
-    return crossings + [MISMATCH, REFERENCE]
+    known = {corner["name"] for corner in crossing_corners()}
+    known |= {corner["name"] for corner in read_toml(LIMITS).get("corner", [])}
+    sets = []
+    if "lna" in blocks:
+        sets += [{"name": bench, "benches": [bench], "corners": LNA_CORNERS, "samples": 0} for bench in LNA_BENCHES]
+        sets += [MISMATCH, REFERENCE]
+    if "rx" in blocks:
+        sets += [{"name": bench, "benches": [bench], "corners": RX_CORNERS, "samples": 0} for bench in RX_BENCHES]
+        sets += SPLIT
+    if missing := sorted({corner for run_set in sets for corner in run_set["corners"]} - known):
+        raise ReportError(f"{CONFIG} defines no corner {', '.join(missing)}")
+    return sets
+
+
+def at_words(at):
+    """The conditions as signoff sim prints them after the corner."""
+    return [f"{name}={float(value)}" for name, value in at]
 
 
 def rows():
@@ -121,6 +150,8 @@ def rows():
 def sim_command(run_set, out, jobs, schematic):
     command = ["signoff", "sim", CONFIG, *run_set["benches"], "--corner", ",".join(run_set["corners"]),
                "--samples", str(run_set["samples"]), "-j", str(jobs), "--out", str(out / run_set["name"])]
+    for word in at_words(run_set.get("at", {}).items()):
+        command += ["--at", word]
     return command + ["--schematic"] * schematic
 
 
@@ -144,20 +175,39 @@ def tree_state():
     return f"{commit.stdout.strip()} with {len(changed)} changed files ({', '.join(changed)}){digest}"
 
 
-def run_all(out, jobs, schematic, invocation):
+def invocations(record):
+    """The report runs that filled a folder, oldest first. A folder of one run keeps them at the top level."""
+    keys = ("command", "started", "tree", "tree_end", "schematic", "jobs")
+    return record.get("invocations") or [{key: record[key] for key in keys if key in record}]
+
+
+def run_all(out, jobs, schematic, invocation, blocks=BLOCKS):
+    """Run the blocks' sets into out. Sets of other blocks that an earlier run left there are kept."""
     out.mkdir(parents=True, exist_ok=True)
-    record = {"command": invocation, "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-              "tree": tree_state(), "schematic": schematic, "jobs": jobs, "sets": []}
+    earlier = json.loads((out / "run.json").read_text()) if (out / "run.json").is_file() else None
+    sets = run_sets(blocks)
+    now = {"command": invocation, "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+           "tree": tree_state(), "schematic": schematic, "jobs": jobs}
+    kept, before = [], []
+    if earlier is not None:
+        if any(entry.get("schematic", False) != schematic for entry in invocations(earlier)):
+            raise ReportError(f"{out} holds runs on other netlists (schematic {not schematic}); give another --out")
+        names = {run_set["name"] for run_set in sets}
+        kept = [entry for entry in earlier["sets"] if entry["name"] not in names]
+        before = invocations(earlier)
+        for entry in kept:
+            entry.setdefault("invocation", 0)
+    record = {**now, "invocations": before + [now], "sets": kept}
     environment = os.environ | {"OPENBLAS_NUM_THREADS": "1"}
-    for run_set in run_sets():
+    for run_set in sets:
         command = sim_command(run_set, out, jobs, schematic)
         print(shlex.join(command), flush=True)
         cpu, wall = cpu_seconds(), time.monotonic()
         with open(out / f"{run_set['name']}.log", "w") as log:
             done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, env=environment)
-        record["sets"].append(run_set | {"command": shlex.join(command), "exit": done.returncode,
+        record["sets"].append(run_set | {"command": shlex.join(command), "exit": done.returncode, "invocation": len(before),
                                "cpu_s": cpu_seconds() - cpu, "wall_s": time.monotonic() - wall})
-    record["tree_end"] = tree_state()
+    now["tree_end"] = record["tree_end"] = tree_state()
     (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
 
@@ -216,16 +266,19 @@ def read_set(run_set, out):
     log_path = out / f"{run_set['name']}.log"
     text = log_path.read_text(errors="replace") if log_path.is_file() else ""
     exit_code = run_set["exit"]
-    summaries = dict(re.findall(r"(?m)^(\S+ \S+(?: mismatch)?): (.*)$", text))
+    summaries = dict(re.findall(r"(?m)^(\S+ \S+(?: \S+=\S+)*(?: mismatch)?): (.*)$", text))
     netlists = re.search(r"(?m)^Not a sign-off\. (.*?); runs in", text)
     runs = []
+    at = tuple(run_set.get("at", {}).items())
+    omit = set(run_set.get("omit", []))
     for bench in run_set["benches"]:
         for corner in run_set["corners"]:
-            labels = [(f"{bench} {corner}", 0)]
+            point = " ".join([bench, corner, *at_words(at)])
+            labels = [(point, 0)]
             if run_set["samples"]:
-                labels.append((f"{bench} {corner} mismatch", run_set["samples"]))
+                labels.append((f"{point} mismatch", run_set["samples"]))
             for label, samples in labels:
-                run = Run(bench, corner, samples)
+                run = Run(bench, corner, samples, at)
                 runs.append(run)
                 summary = summaries.get(label)
                 if summary is None:
@@ -238,11 +291,13 @@ def read_set(run_set, out):
                 base = out / run_set["name"] / "spec" / bench
                 if samples:
                     for number in range(1, samples + 1):
-                        for name, values in folder_figures(base / point_folder(f"{corner} sample {number}")).items():
+                        sample = point_folder(f"{point.split(' ', 1)[1]} sample {number}")
+                        for name, values in folder_figures(base / sample).items():
                             run.figures.setdefault(name, []).extend(values)
                 else:
-                    run.figures = folder_figures(base / point_folder(corner))
+                    run.figures = folder_figures(base / point_folder(point.split(" ", 1)[1]))
                 agree(shown, run.figures, label)
+                run.figures = {name: values for name, values in run.figures.items() if f"{bench}.{name}" not in omit}
     return runs, netlists[1] if netlists else None
 
 
@@ -273,14 +328,23 @@ def judge(figure, values, corner, all_rows, typical):
     return limit, verdict, missed
 
 
-def case_title(corner, samples, settings):
+def case_title(corner, samples, settings, at=()):
     if samples:
         return f"{corner}, {samples} mismatch samples"
     setting = settings.get(corner)
     if not setting:
-        return corner
+        return " ".join([corner, *at_words(at)])
     passives = f"{setting['res']} passives" if "res" in setting else "typical passives"
-    return f"{corner} ({setting['process']}, {setting['vdd']:g} V, {setting['temp']:g} C, {passives})"
+    offset = dict(at).get("vddlo_offset")
+    if offset is not None:
+        return (f"{corner} with vddlo {setting['vdd'] + offset:g} V ({setting['process']}, vdd {setting['vdd']:g} V, "
+                f"{setting['temp']:g} C, {passives})")
+    conditions = "".join(f", {word}" for word in at_words(at))
+    return f"{corner} ({setting['process']}, {setting['vdd']:g} V, {setting['temp']:g} C, {passives}{conditions})"
+
+
+def case_name(run):
+    return " ".join([run.corner, *at_words(run.at)]) + (f", {run.samples} samples" if run.samples else "")
 
 
 def collect(record, out):
@@ -313,9 +377,9 @@ def comparison(out, compare, figures):
             for name, values in run.figures.items():
                 figure = f"{run.bench}.{name}"
                 if figure in figures and not run.fault:
-                    case = run.corner + (f", {run.samples} samples" if run.samples else "")
-                    table.setdefault((case, figure), [None, None])[which] = values
-    lines = [f"Earlier run: `{record['command']}`, started {record['started']}, {'; '.join(earlier_netlists)}. "
+                    table.setdefault((case_name(run), figure), [None, None])[which] = values
+    first = invocations(record)[0]
+    lines = [f"Earlier run: `{first['command']}`, started {first['started']}, {'; '.join(earlier_netlists)}. "
              f"This run: {'; '.join(now_netlists)}.", "",
              "| Case | Figure | Earlier run | This run |", "|---|---|---|---|"]
     for (case, figure), (before, after) in table.items():
@@ -367,15 +431,15 @@ def write_document(out, document=ROOT / DOCUMENT, compare=None, large_signal=())
 
     cases = {}
     for run in runs:
-        cases.setdefault((run.corner, run.samples), []).append(run)
-    order = list(dict.fromkeys([(corner["name"], 0) for corner in corners if (corner["name"], 0) in cases] + list(cases)))
+        cases.setdefault((run.corner, run.samples, run.at), []).append(run)
+    order = list(dict.fromkeys([(corner["name"], 0, ()) for corner in corners if (corner["name"], 0, ()) in cases] + list(cases)))
 
     missed, failed, tables = [], [], []
     summary_figures = list(dict.fromkeys(row.figure for row in all_rows if not row.stretch))
     summary = {}
     for key in order:
-        corner, samples = key
-        title = case_title(corner, samples, settings)
+        corner, samples, at = key
+        title = case_title(corner, samples, settings, at)
         lines = [f"### {title}", ""]
         if samples:
             lines += ["| Bench | Figure | Least | Greatest | Limit | Verdict |", "|---|---|---|---|---|---|"]
@@ -403,12 +467,12 @@ def write_document(out, document=ROOT / DOCUMENT, compare=None, large_signal=())
                     lines.append(f"| {run.bench} | {name} | {shown_values(values)} | {limit} | {verdict} |")
         tables += lines + [""]
 
-    mismatch, reference = (next(entry for entry in record["sets"] if entry["name"] == name) for name in ("mismatch", "reference"))
+    by_name = {entry["name"]: entry for entry in record["sets"]}
     cpu = sum(entry["cpu_s"] for entry in record["sets"])
     wall = sum(entry["wall_s"] for entry in record["sets"])
     text = [
         f"Generated by `{shlex.join(['python3', 'crossings/report.py', *sys.argv[1:]])}` (`make crossings`) from the "
-        "run below; edit the generator, not this file.",
+        "runs below; edit the generator, not this file.",
         "",
         "# Corner crossings",
         "",
@@ -431,27 +495,39 @@ def write_document(out, document=ROOT / DOCUMENT, compare=None, large_signal=())
     for corner in corners:
         text.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
                     f"{corner.get('res', 'typical')} |")
-    text += [
-        "",
-        f"Mismatch runs take {mismatch['samples']} fixed-seed samples of the {', '.join(mismatch['benches'])} bench at "
-        f"{' and '.join(mismatch['corners'])}. The {', '.join(reference['benches'])} bench also runs at "
-        f"{', '.join(reference['corners'])} for comparison.",
-        "",
-        "## Run",
-        "",
-        "| Item | Value |",
-        "|---|---|",
-        f"| Command | `{record['command']}` |",
-        f"| Started | {record['started']} |",
-        f"| Sources | {escape(record.get('tree', 'not recorded'))} |",
-        *([f"| Sources at the end | {escape(record['tree_end'])}, so files changed during the run |"]
-          if record.get("tree_end", record.get("tree")) != record.get("tree") else []),
-        f"| Netlists | {escape('; '.join(netlists))} |",
-        f"| CPU time | {cpu / 60:.1f} min |",
-        f"| Wall time | {wall / 60:.1f} min with {record['jobs']} parallel jobs |",
-    ]
-    for entry in record["sets"]:
-        text.append(f"| {entry['name']} | `{entry['command']}` exited {entry['exit']} |")
+    text += ["", f"The LNA's benches ({', '.join(LNA_BENCHES)}) run at {', '.join(LNA_CORNERS)}, and the receiver's "
+             f"({', '.join(RX_BENCHES)}) at {', '.join(RX_CORNERS)}."]
+    if "mismatch" in by_name and "reference" in by_name:
+        mismatch, reference = by_name["mismatch"], by_name["reference"]
+        text[-1] += (f" Mismatch runs take {mismatch['samples']} fixed-seed samples of the "
+                     f"{', '.join(mismatch['benches'])} bench at {' and '.join(mismatch['corners'])}. The "
+                     f"{', '.join(reference['benches'])} bench also runs at {', '.join(reference['corners'])} for comparison.")
+    text += ["", "The LO path takes en and enb from the vdd domain, so the receiver also runs with its two supplies "
+             f"{SPLIT_SUPPLY:g} V apart, each at one end of the specification's range, active (rx) and in power-down "
+             "(rx_pd). The vddlo_offset parameter of those benches moves vddlo and the 2xLO clock's level from the "
+             "corner's vdd. ss_cold_1v32 is ss_cold with vdd at the top of the range, for the case with vddlo below vdd. "
+             "The rx bench's script reads its p_lo_mw at vddlo = vdd, so the split cases leave that figure out.", "",
+             "| Case | Transistors | Temperature (C) | vdd (V) | vddlo (V) |", "|---|---|---|---|---|"]
+    for split in SPLIT:
+        for name in split["corners"]:
+            setting = settings[name]
+            vddlo = setting["vdd"] + split["at"]["vddlo_offset"]
+            text.append(f"| {name}, vddlo_offset {split['at']['vddlo_offset']:+g} | {setting['process']} | "
+                        f"{setting['temp']:g} | {setting['vdd']:g} | {vddlo:g} |")
+    text += ["", "## Run", "", "| Item | Value |", "|---|---|"]
+    for number, invocation in enumerate(invocations(record)):
+        text += [f"| Command | `{invocation['command']}` |",
+                 f"| Started | {invocation['started']} |",
+                 f"| Sources | {escape(invocation.get('tree', 'not recorded'))} |"]
+        if invocation.get("tree_end", invocation.get("tree")) != invocation.get("tree"):
+            text.append(f"| Sources at the end | {escape(invocation['tree_end'])}, so files changed during the run |")
+        for entry in record["sets"]:
+            if entry.get("invocation", 0) == number:
+                text.append(f"| {entry['name']} | `{entry['command']}` exited {entry['exit']}, "
+                            f"{entry['cpu_s'] / 60:.1f} CPU min |")
+    text += [f"| Netlists | {escape('; '.join(netlists))} |",
+             f"| CPU time | {cpu / 60:.1f} min |",
+             f"| Wall time | {wall / 60:.1f} min with {record['jobs']} parallel jobs |"]
     text += ["", "## Missed rows", ""]
     if missed:
         text += ["Rows that bind only at another corner are judged here for information.", "",
@@ -504,7 +580,10 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings", help="run folder (default build/crossings)")
     parser.add_argument("--jobs", type=int, default=2, help="parallel simulations (default 2)")
     parser.add_argument("--schematic", action="store_true", help="simulate schematics even where a layout exists")
+    parser.add_argument("--blocks", nargs="+", choices=BLOCKS, default=BLOCKS,
+                        help="run these blocks' benches and keep the others' runs in --out (default all)")
     parser.add_argument("--write-only", action="store_true", help="write the document from an earlier run")
+    parser.add_argument("--document", type=Path, default=ROOT / DOCUMENT, help=f"where to write it (default {DOCUMENT})")
     parser.add_argument("--compare", type=Path, help="an earlier crossings run folder to set beside this one")
     parser.add_argument("--large-signal", type=Path, nargs="*", default=[],
                         help="signoff sim run folders of the p1db and blocker benches to record")
@@ -512,14 +591,15 @@ def main(argv=None):
     out = arguments.out.resolve()
     try:
         if not arguments.write_only:
-            run_all(out, arguments.jobs, arguments.schematic, shlex.join(["python3", "crossings/report.py", *sys.argv[1:]]))
-        missed, failed = write_document(out, compare=arguments.compare and arguments.compare.resolve(),
+            run_all(out, arguments.jobs, arguments.schematic, shlex.join(["python3", "crossings/report.py", *sys.argv[1:]]),
+                    arguments.blocks)
+        missed, failed = write_document(out, arguments.document, compare=arguments.compare and arguments.compare.resolve(),
                                         large_signal=[folder.resolve() for folder in arguments.large_signal])
     except ReportError as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 2
     binding = sum(binds for _, _, binds, _ in missed)
-    print(f"{DOCUMENT}: {binding} binding rows missed, {len(missed) - binding} more for information, {len(failed)} failed runs")
+    print(f"{arguments.document}: {binding} binding rows missed, {len(missed) - binding} more for information, {len(failed)} failed runs")
     return 1 if failed else 0
 
 

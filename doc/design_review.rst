@@ -111,7 +111,7 @@ The first landing was read again as netlists and waveforms, and rerun on its own
      - The bias generator drew 62 uA against its 25 uA budget, which left 7% of the power row at tt.
      - minor
      - The vbp and vbs lines went to 7.5 uA, and the freed current went to the feedback leg of R1.
-     - Row power at tt, wake bench with the sequencer on the kit's cells: 0.966 mW
+     - Row power at tt, power bench with the sequencer's cells beside the chain: 0.9613 mW
    * - R4
      - The sequencer's clock gate is a plain AND, which passes a runt pulse when enable rises with the clock high. A latch-based gate would see the free-running clock in power-down, 0.5 to 0.6 uA at 24 MHz and 1.32 V in the kit's fast Liberty.
      - minor
@@ -141,7 +141,7 @@ The first landing was read again as netlists and waveforms, and rerun on its own
      - Three instructions could not be carried out as written: typical sequencer power from the flow, a passive crossing kept as a row, and crossings on the core's schematic once its wire loads were gone.
      - moderate
      - The passive crossings are recorded in ``doc/crossings.md``, not kept as rows, because the corners are locked. The crossings were run on the schematic before drawing and again with the extracted core. The sequencer's power from a transistor run at tt comes with the synthesised sequencer.
-     - ``make crossings``; the synthesised sequencer's supply current is in the pd bench's figure at ff_hot (0.149 uA of 0.514 uA) and in the wake bench's active power at tt (0.966 mW)
+     - ``make crossings``; the synthesised sequencer's supply current is in the pd bench's figure at ff_hot (0.149 uA of 0.514 uA) and in the power bench's active power at tt (0.9613 mW, 0.0051 mW of it on vddd)
 
 Corner crossings
 ----------------
@@ -213,6 +213,62 @@ The stacked I/Q mixer and its LO path were reviewed as a plan, before any circui
      - serious
      - The reduction takes the signed phase of Q against I, expects Q to lead by 90 degrees for a tone above the LO, and wraps the error to plus or minus 180 degrees, so a swap reads far below 0 dB.
      - pytest cases with Q leading, Q lagging, g = 1.171 at zero phase error (22.1 dB) and unequal amplitudes in both orders; planted fault ``lo_q_pair_swapped.patch``, caught by row rx_irr_duty48
+
+
+CI cost and the receiver's open cases
+-------------------------------------
+
+Before the receiver's mixer and LO path are drawn, CI had to fit a machine with 2 cores, and the landed receiver was read once more as netlists and waveforms. The findings below came with failing cases. Figures are from ``signoff sim`` runs of the named benches with the LNA core extracted and the other blocks from their schematics, on the tree after 3b0d160, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R14
+     - Moving the wake bench's sequencer to d_cosim leaves vddd feeding only a bridge, so the power row would lose the sequencer's switching, and a short power bench built from the cells' include would let the cells wake the chain and read it while its current still drifts.
+     - serious
+     - The locked power row reads a power bench: the chain enabled from its operating point by its own sources, the 403 MHz tone applied, and the sequencer's cells beside it on vddd, cleared, then through their pulse, their outputs on wire loads only. Both supplies are averaged over the last microsecond of 2 us. The wake bench runs the sequencer's RTL in d_cosim with xtrtol set, and prints its vdd power as p_vdd_mw.
+     - Row power at tt, power bench: 0.9613 mW (0.9562 vdd and 0.0051 vddd). The wake bench's old figure, 0.966 mW, was read 5 to 6 us after enable, on the settling tail of R21. Old and new wake decks at tt and ss_hot: wake-up 0.4757 and 0.4729 us, 0.4770 and 0.4756 us; gain 19.170 and 19.167 dB, 17.855 and 17.856 dB; 837 and 230 CPU seconds at tt.
+   * - R15
+     - The estimated wires between the cells would sit only in the receiver's top level, so the LO power row and the mismatch samples would not see them.
+     - serious
+     - R15_FIX
+     - R15_TEST
+   * - R16
+     - The plan's CI table added to 201 CPU minutes, and the extracted cells would make every receiver run dearer.
+     - serious
+     - rx_wake runs in CI at tt and ss_cold, and at the other three corners as ``make rx-wake-corners``. The model_tones windows were compared with 30 us runs and could not move earlier (``doc/failures.md``).
+     - The README's record of the last whole ``.ci/run``; ci_cost in ``signoff/pending`` until it is within budget
+   * - R17
+     - A woken rx_wake run cut to 2.5 us would miss a late exit from the 1 dB band.
+     - moderate
+     - The woken transient runs to 3 us after enable. The bench holds one receiver and no XSPICE device: bias_en and fs come from sources timed from the sequencer's clock count (within 1 ps of the RTL in d_cosim at tt and ss_cold), and a second transient of the same receiver, enabled from its operating point, gives the reference.
+     - Row rx_wake_up at tt and ss_cold: 0.4815 us at tt (1055 CPU seconds), 0.4666 us at ss_cold; ``make rx-wake-corners``: 0.4811 us at ss_hot, 0.4745 us at ff_cold, 0.4756 us at ff_hot; ``make rx-wake-nofs`` at ss_cold with fs held low: 2.995 us, the end of its run
+   * - R18
+     - The ``.ci/run`` took 204 CPU minutes and 45.8 minutes on 8 cores, and twice the CPU time on a shared machine.
+     - serious
+     - The changes of R14, R16 and R17; the two sign-off configurations run side by side.
+     - The README's record of the last whole ``.ci/run`` with its five costliest benches; ci_cost stays in ``signoff/pending`` until the run is within budget
+   * - R19
+     - lo_gen takes en and enb from the vdd domain, so with vddlo 0.24 V above vdd the driver header and the latches' en-gated devices see -0.24 V of gate-source voltage.
+     - minor
+     - R19_FIX
+     - R19_TEST
+   * - R20
+     - The rx bench read image rejection over half an IF period, which differs from a whole-period reading of the same run by several dB.
+     - moderate
+     - Compared at tt and ss_cold on one run to 2.15 us: 61.6 against 56.2 dB at tt and 56.1 against 70.7 dB at ss_cold, half period against the whole period from 0.15 us. The rx bench now runs to 1.15 us and reads one whole period. Readings above about 50 dB move by several dB from window to window, because they rest on g within 0.3% of 1 and p under 0.4 degrees.
+     - rx bench at every corner; pytest ``tests/test_rx_window.py``: a 4% a microsecond amplitude drift reads 49.7 dB over a whole period (k T / 4 pi predicts 49.9) and 48.9 dB over half of one
+   * - R21
+     - After a wake-up the IF envelope drifts by tenths of a dB for microseconds, and the chain's supply current swings with it.
+     - moderate
+     - Traced to a pole pair that the core's gate filters form with the stack (the Mp gate's 150 kOhm and 15 pF, the Mn gate's 150 kOhm and 10 pF, the Mf gate's feed from the stack output): 148 kHz with Q 2.05 at tt and 105 kHz with Q 1.98 at ss_cold, in an AC run from iref to the supply current. The gates' few mV of error when fs falls start it. Neither the bias generator nor the fs timing can remove it, and a change of the filters is a change of the drawn core, which was not made. In the receiver the woken envelope is +0.33 dB at 0.6 to 1.0 us after enable and -0.27 dB at 2.5 to 2.9 us at tt, which the LNA output (within 0.05 dB) does not show, so part of it lies in the mixer and was not traced.
+     - ``make wake-tail``: the woken LNA against a chain enabled from its operating point, 8 us after enable. Within 0.1 dB from 0.476 us at tt, and from 4.94 us at ss_cold, where the tail reaches -0.14 dB at 3.75 us and is still moving at the end of the run. The datasheet gives both.
 
 
 Planted faults

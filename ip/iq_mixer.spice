@@ -36,8 +36,4 @@ xcgg g enb vss vss sg13_lv_nmos w=1u l=0.13u            $ full vdd on the clamp 
 * estimated wire loads
 xwg g vss cparasitic c=5f
 xwsw sw vss cparasitic c=10f
-xwip ifi_p vss cparasitic c=20f
-xwin ifi_n vss cparasitic c=20f
-xwqp ifq_p vss cparasitic c=20f
-xwqn ifq_n vss cparasitic c=20f
 .ends iq_mixer

@@ -70,7 +70,7 @@ xsbf sb en vddlo vddlo sg13_lv_pmos w=0.5u l=0.13u
 * switch drivers
 * The slots come in the order msn, ssn, mrn, srn, a quarter LO period apart, which is
 * lo_ip, lo_qp, lo_in, lo_qn. Q then leads I by 90 degrees for a tone above the LO.
-xdip lo_ip msn vdrv vddlo sg13_lv_pmos w=9u l=0.13u ng=3   $ 20 um switch and wire under 60 ps at ss_cold
+xdip lo_ip msn vdrv vddlo sg13_lv_pmos w=9u l=0.13u ng=3   $ 20 um switch and 15 fF wire, 65 to 68 ps at the slow corners
 xdin lo_ip msn vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ fall as fast as the rise
 xdqp lo_qp ssn vdrv vddlo sg13_lv_pmos w=9u l=0.13u ng=3
 xdqn lo_qp ssn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -96,8 +96,4 @@ xwm m vss cparasitic c=5f
 xwmb mb vss cparasitic c=5f
 xws s vss cparasitic c=5f
 xwsb sb vss cparasitic c=5f
-xwip lo_ip vss cparasitic c=10f
-xwqp lo_qp vss cparasitic c=10f
-xwin lo_in vss cparasitic c=10f
-xwqn lo_qn vss cparasitic c=10f
 .ends lo_gen

@@ -4,8 +4,10 @@
 .include ctrl_buf.spice
 .include iq_mixer.spice
 .include lo_gen.spice
+.include rx_wires.spice
 
 .subckt micwake_rx in ifi_p ifi_n ifq_p ifq_n lo2_p lo2_n iref en_d fs_d vdd vddlo vss
+xwires stack lo_ip lo_qp lo_in lo_qn ifi_p ifi_n ifq_p ifq_n vss rx_wires
 xctrl en_d fs_d en enb fs fsb vdd vss ctrl_buf
 xbias iref en enb fs fsb vbn vbp vbf vbb vbs vdd vss bias_gen
 xcore in stack vbn vbp vbf fs fsb en enb vdd vss lna_core

@@ -1,4 +1,4 @@
-"""Wake-up time, settled gain and active power from the wake transient."""
+"""Wake-up time, settled gain and vdd power from the wake transient."""
 
 import sys
 from pathlib import Path
@@ -10,13 +10,9 @@ from meas import cli, tone, wrdata
 SETTLED_DB = 1.0
 
 
-def measure(directory, enable, freq, vdd, vddd=None, settle=1e-6):
+def measure(directory, enable, freq, vdd, settle=1e-6):
     path = Path(directory) / "wake.txt"
-    header = wrdata.columns(path)
-    if ("iddd" in header) != (vddd is not None):
-        raise wrdata.DataError(f"{path}: iddd and --vddd must be given together")
-    currents = ["idd", "iddd"] if vddd is not None else ["idd"]
-    data = wrdata.read(path, ["time", "vin", "vout", *currents])
+    data = wrdata.read(path, ["time", "vin", "vout", "idd"])
 
     time = data.pop("time")
     if settle * freq < 2 * tone.WINDOW_CYCLES:
@@ -42,10 +38,9 @@ def measure(directory, enable, freq, vdd, vddd=None, settle=1e-6):
     if outside.any():
         wake = times[np.flatnonzero(outside)[-1]] + (grid[1] - grid[0]) - enable
 
-    # Active power, and energy from enable until the output is settled
+    # vdd power, settled and from enable until the output is settled
+    # The sequencer runs in d_cosim here, so the power of both supplies comes from the power bench.
     power = signals["idd"] * vdd
-    if "iddd" in signals:
-        power = power + signals["iddd"] * vddd
     waking = (grid >= enable) & (grid < enable + wake)
     active = power[settled_span].mean()
     energy = np.sum(power[waking]) * (grid[1] - grid[0])
@@ -53,20 +48,19 @@ def measure(directory, enable, freq, vdd, vddd=None, settle=1e-6):
     return {
         "wake_us": wake * 1e6,
         "gain_db": 20 * np.log10(vout / vin),
-        "p_active_mw": active * 1e3,
+        "p_vdd_mw": active * 1e3,
         "e_wake_pj": energy * 1e12,
     }
 
 
 def main(argv=None):
-    parser = cli.parser("wake", "Wake-up time, gain and power from wake.txt.")
+    parser = cli.parser("wake", "Wake-up time, gain and vdd power from wake.txt.")
     parser.add_argument("--enable", type=float, required=True, help="time at which enable rises, in s")
     parser.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
     parser.add_argument("--vdd", type=float, required=True, help="vdd supply voltage in V")
-    parser.add_argument("--vddd", type=float, help="vddd supply voltage in V, when iddd is recorded")
     parser.add_argument("--settle", type=float, default=1e-6, help="settled span at the end of the run, in s")
     arguments = parser.parse_args(argv)
-    return cli.run("wake", lambda args: measure(args.directory, args.enable, args.freq, args.vdd, args.vddd, args.settle),
+    return cli.run("wake", lambda args: measure(args.directory, args.enable, args.freq, args.vdd, args.settle),
                    arguments)
 
 

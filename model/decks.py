@@ -23,6 +23,7 @@ SOURCE_OHM = 50.0
 WAKE_ENABLE = 0.1e-6
 WAKE_STOP = 1.9e-6
 WAKE_SETTLE = 0.4e-6
+WAKE_XTRTOL = 7
 
 # The model's ideal reactive states lose about 0.25 dB of input amplitude to Gear at the
 # transistor benches' 0.1 ns step, so the model's tone runs take 20 ps steps. The wake runs keep
@@ -271,10 +272,12 @@ wrdata wake.txt vin vout idd ven
 
 def transistor_wake(corner):
     # The wake body and the sequencer in d_cosim, as the bench with fs held low has them, but with fs
+    control = WAKE_CONTROL.format(save="save v(in) v(out) i(vdd) v(en_d)", supply="-i(vdd)", stop=WAKE_STOP,
+                                  step=1e-10)
+    # ngspice lowers trtol to 1 in a circuit with XSPICE devices unless xtrtol is set
+    control = control.replace(".control\n", f".control\nset xtrtol={WAKE_XTRTOL}\n", 1)
     body = (f".param fs_allow=1 t_enable={WAKE_ENABLE:g}\n" + expand(BENCHES / "wake_body.inc") + "\n"
-            + expand(BENCHES / "sequencer.inc")
-            + WAKE_CONTROL.format(save="save v(in) v(out) i(vdd) v(en_d)", supply="-i(vdd)", stop=WAKE_STOP,
-                                 step=1e-10))
+            + expand(BENCHES / "sequencer.inc") + control)
     return transistor_deck(corner, "micwake model bench: short wake-up with the sequencer", body)
 
 

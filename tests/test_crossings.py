@@ -123,3 +123,62 @@ def test_run_without_result_is_failed(tmp_path):
 def test_no_run_record(tmp_path):
     with pytest.raises(report.ReportError, match="run.json is missing"):
         report.write_document(tmp_path, tmp_path / "crossings.md")
+
+
+def test_split_case_label_and_title(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    split = {"name": "split", "benches": ["rx_pd"], "corners": ["ff_hot", "ss_cold"], "samples": 0,
+             "at": {"vddlo_offset": -0.24}, "omit": ["rx_pd.i_vdd_na"], "command": "signoff sim ...", "exit": 0,
+             "cpu_s": 1.0, "wall_s": 1.0}
+    (out / "split.log").write_text("rx_pd ff_hot vddlo_offset=-0.24: i_vdd_na=350, i_pd_ua=1.2\n"
+                                   "rx_pd ss_cold vddlo_offset=-0.24: i_vdd_na=2, i_pd_ua=0.01\n"
+                                   "Not a sign-off. Schematic of lo_gen; runs in x\n")
+    for corner, lines in {"ff_hot": "i_vdd_na = 350\ni_pd_ua = 1.2\n", "ss_cold": "i_vdd_na = 2\ni_pd_ua = 0.01\n"}.items():
+        folder = out / "split" / "spec" / "rx_pd" / f"{corner}_vddlo_offset_-0.24"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(lines)
+    runs, _ = report.read_set(split, out)
+    assert [(run.corner, run.at, run.figures) for run in runs] == [
+        ("ff_hot", (("vddlo_offset", -0.24),), {"i_pd_ua": [1.2]}),
+        ("ss_cold", (("vddlo_offset", -0.24),), {"i_pd_ua": [0.01]})]
+    setting = {"ff_hot": {"process": "ff", "vdd": 1.32, "temp": 70, "res": "bcs"}}
+    assert report.case_title("ff_hot", 0, setting, runs[0].at) == "ff_hot with vddlo 1.08 V (ff, vdd 1.32 V, 70 C, bcs passives)"
+
+
+def test_split_run_binds_at_its_corner():
+    pd = report.Row("rx_power_down", "rx_pd.i_pd_ua", "own", max=1.0, unit="uA", corners=["ff_hot"])
+    assert report.judge("rx_pd.i_pd_ua", [1.2], "ff_hot", [pd], ["tt"])[2] == [(pd, True)]
+    assert report.judge("rx_pd.i_pd_ua", [1.2], "ss_cold", [pd], ["tt"])[2] == [(pd, False)]
+
+
+def test_split_command_passes_offset(tmp_path):
+    command = report.sim_command(report.SPLIT[1], tmp_path, 2, False)
+    assert command[command.index("--at") + 1] == "vddlo_offset=-0.24"
+    assert command[command.index("--corner") + 1] == "ff_hot,ss_cold_1v32"
+
+
+def test_receiver_sets_only():
+    sets = report.run_sets(["rx"])
+    assert [run_set["name"] for run_set in sets] == ["rx", "lo_gen", "lo_gen_start", "rx_pd", "split_lo_high", "split_lo_low"]
+    assert all(run_set["corners"] == report.RX_CORNERS for run_set in sets[:4])
+
+
+def test_unknown_corner_fails(monkeypatch):
+    monkeypatch.setattr(report, "RX_CORNERS", ["ss_cold_bcs", "nowhere"])
+    with pytest.raises(report.ReportError, match="no corner nowhere"):
+        report.run_sets(["rx"])
+
+
+def test_receiver_run_keeps_earlier_sets(tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    write_run(out, ["ac sf: gain_min_db=14", "ac fs: gain_min_db=15"], {"sf": "gain_min_db = 14\n", "fs": "gain_min_db = 15\n"})
+    monkeypatch.setattr(report, "run_sets", lambda blocks: [{"name": "mismatch", "benches": [], "corners": [], "samples": 0}])
+    monkeypatch.setattr(report, "tree_state", lambda: "abc1234")
+    monkeypatch.setattr(report.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 0})())
+    record = report.run_all(out, 2, False, "python3 crossings/report.py --blocks rx", ["rx"])
+    assert [entry["name"] for entry in record["sets"]] == ["crossings", "reference", "mismatch"]
+    assert [entry["invocation"] for entry in record["sets"]] == [0, 0, 1]
+    assert [entry["command"] for entry in record["invocations"]] == ["make crossings", "python3 crossings/report.py --blocks rx"]
+    with pytest.raises(report.ReportError, match="other netlists"):
+        report.run_all(out, 2, True, "again", ["rx"])

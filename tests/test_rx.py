@@ -185,27 +185,33 @@ def test_mixer_quadrature(tmp_path, q_phase_deg, sign):
     assert figures["cg_q_db"] - figures["cg_i_db"] == pytest.approx(20 * math.log10(1.171), abs=0.01)
 
 
-# Wake-up against the settled copy
+# Wake-up against the same receiver enabled
 
 ENABLE = 0.5e-6
 WAKE_STOP = ENABLE + 3.2e-6
+REFERENCE_STOP = 1.5e-6
 STEP_AT = ENABLE + 1.234e-6
 
 
-def write_rx_wake(directory, settled=1.0, stop=WAKE_STOP):
+def write_rx_wake(directory, settled=1.0, stop=WAKE_STOP, reference=1.0, reference_stop=REFERENCE_STOP):
+    # The woken run's tone steps on at STEP_AT, at its own IF phase and with its own offset
     time = uneven_time(stop, seed=29)
-    ifi_ref, ifq_ref = outputs(time, IF_AMPLITUDE, IF_AMPLITUDE, 90.0)
-
-    # The woken copy's tone steps on at STEP_AT, at its own IF phase and with its own offset
     woken = np.where(time >= STEP_AT, settled * IF_AMPLITUDE, 0.0)
     ifi = OFFSET + woken * np.cos(2 * np.pi * IF * time + 1.0) + cosine(time, LO, RIPPLE, 45)
     ifq = 0.5 * OFFSET + woken * np.cos(2 * np.pi * IF * time + 1.0 + math.pi / 2) + cosine(time, LO, RIPPLE, 135)
-    write_table(directory / "rx_wake.txt", [("time", time), ("ifi", 1.0 + ifi), ("ifq", 1.0 + ifq),
-                                            ("ifi_ref", 1.0 + ifi_ref), ("ifq_ref", 1.0 + ifq_ref)])
+    write_table(directory / "rx_wake.txt", [("time", time), ("ifi", 1.0 + ifi), ("ifq", 1.0 + ifq)])
+
+    # The reference starts at a third of its level and is settled well before 0.5 us
+    time = uneven_time(reference_stop, seed=31)
+    ifi, ifq = outputs(time, IF_AMPLITUDE, IF_AMPLITUDE, 90.0)
+    start = 1 - 2 / 3 * np.exp(-time / 30e-9)
+    write_table(directory / "rx_wake_ref.txt", [("time", time), ("ifi", 1.0 + reference * start * ifi),
+                                                ("ifq", 1.0 + reference * start * ifq)])
 
 
 def rx_wake(directory):
-    return run_command("rx_wake", directory, "--enable", ENABLE, "--rf", RF, "--lo", LO, "--settle", 0.5e-6)
+    return run_command("rx_wake", directory, "--enable", ENABLE, "--rf", RF, "--lo", LO, "--settle", 0.5e-6,
+                       "--reference-start", 0.5e-6)
 
 
 def test_wake_step_under_ripple(tmp_path):
@@ -216,12 +222,23 @@ def test_wake_step_under_ripple(tmp_path):
     assert figures["settled_ratio_db"] == pytest.approx(0, abs=0.01)
 
 
-def test_wake_short_of_the_reference(tmp_path):
-    write_rx_wake(tmp_path, settled=0.8)
+@pytest.mark.parametrize("settled", [0.8, 1.2])
+def test_wake_off_the_reference(tmp_path, settled):
+    write_rx_wake(tmp_path, settled=settled)
     code, figures, error = rx_wake(tmp_path)
     assert code == 0, error
     assert figures["wake_us"] == pytest.approx((WAKE_STOP - ENABLE) * 1e6, abs=0.01)
-    assert figures["settled_ratio_db"] == pytest.approx(20 * math.log10(0.8), abs=0.01)
+    assert figures["settled_ratio_db"] == pytest.approx(20 * math.log10(settled), abs=0.01)
+
+
+@pytest.mark.parametrize("reference", [0.85, 1.15])
+def test_wake_against_a_different_reference(tmp_path, reference):
+    # 0.85 and 1.15 put the woken step's level 1.41 and 1.21 dB off, outside the band
+    write_rx_wake(tmp_path, reference=reference)
+    code, figures, error = rx_wake(tmp_path)
+    assert code == 0, error
+    assert figures["wake_us"] == pytest.approx((WAKE_STOP - ENABLE) * 1e6, abs=0.01)
+    assert figures["settled_ratio_db"] == pytest.approx(-20 * math.log10(reference), abs=0.01)
 
 
 def test_wake_run_too_short(tmp_path):
@@ -231,17 +248,26 @@ def test_wake_run_too_short(tmp_path):
     assert "does not hold enable" in error
 
 
-def test_wake_never_woken(tmp_path):
-    write_rx_wake(tmp_path, settled=0.0)
+def test_wake_reference_too_short(tmp_path):
+    write_rx_wake(tmp_path, reference_stop=1.4e-6)
     code, figures, error = rx_wake(tmp_path)
     assert code != 0 and not figures
-    assert "no IF tone on the woken copy" in error
+    assert "rx_wake_ref.txt" in error and "no whole IF period" in error
+
+
+@pytest.mark.parametrize("copy", ["woken", "reference"])
+def test_wake_no_if_tone(tmp_path, copy):
+    write_rx_wake(tmp_path, **{"settled" if copy == "woken" else "reference": 0.0})
+    code, figures, error = rx_wake(tmp_path)
+    assert code != 0 and not figures
+    assert f"no IF tone on the {copy} copy" in error
 
 
 # Truncated and garbled tables
 
 COMMANDS = {"rx": (write_rx, rx, "rx.txt"), "mixer": (write_mixer, mixer, "mixer.txt"),
-            "rx_wake": (write_rx_wake, rx_wake, "rx_wake.txt")}
+            "rx_wake": (write_rx_wake, rx_wake, "rx_wake.txt"),
+            "rx_wake_ref": (write_rx_wake, rx_wake, "rx_wake_ref.txt")}
 
 
 @pytest.mark.parametrize("name", COMMANDS)

@@ -122,3 +122,32 @@ A new bench, lo_gen_start, enables eight copies of the switch drivers and LO pat
 
 ## Sequencer's gated fs on an analog node of the same name
 In `benches/sequencer.inc` the digital output of the fs gate and the analog pin that the macro's fs_d takes had the same name, fs_d. ngspice took the two as one node and the analog fs_d sat at 3.28 V while fs was high, against the bridge's 1.2 V. In a plain deck of the sequencer alone at 1.08 V the pulse kept its timing (rising at 0.177 us before and after the change), but the switch drivers' input saw a level far above the supply. The digital net is now fs_gate_d, and the same deck shows fs_d at vddd. The benches that use this file are rx_wake, rx_wake_nofs, wake_nofs and the model bench's short wake run. The `make wake-nofs` and model records of 186a0ac were made before the change and were not run again.
+
+## Receiver image rejection read over half an IF period
+The rx bench read image rejection over half an IF period (0.15 to 0.65 us). Run to 2.15 us and read over other windows, the same runs gave at tt 61.6 dB over the half period, 56.2 dB over 0.15 to 1.15 us and 57.2 dB over 1.15 to 2.15 us, and at ss_cold 56.1, 70.7 and 53.5 dB (rx deck run to 2.15 us with signoff sim, extracted core, inter-cell wires in, on the tree after 3b0d160). Conversion gain moved by 0.05 dB at most. Above about 50 dB the figure rests on an amplitude ratio within 0.3% of 1 and a phase error under 0.4 degrees, which the 1e-3 tolerance of the receiver decks and any slow drift across the window move from window to window. Half a period fits such a drift less well than a whole one (a linear amplitude drift of 4% a microsecond reads 48.9 dB over half a period and 49.7 dB over a whole one, tests/test_rx_window.py). The half-period and whole-period readings differ by more than 1 dB at both corners, so the rx bench now runs to 1.15 us and reads one whole period from 0.15 us. Figures above 50 dB stay uncertain by several dB, and the drawn receiver's 40 dB target is where the reading must be trusted.
+
+## Model tones windows could not start earlier
+To cut model_tones, its compress and tones decks were run to 30 us at tt and ss_hot (signoff sim, extracted core) and read with windows ending earlier. Against the windows ending at 30 us, the settled gain drop at -30 dBm read 0.470 dB at 10 us (today's window) against 0.398 dB at tt, and 0.328 against 0.298 dB at ss_hot. Windows ending at 6 to 8 us were 0.11 to 0.14 dB off at either corner. The two-tone IIP3 read -19.39 dBm at 9 us against -19.45 dBm at tt, and a window ending at 7 us was 0.10 dB off at ss_hot. Every figure swings with the chain's slow settling tail (see the next entry), whose period is about 7 us, so no earlier window holds every figure within 0.05 dB at both corners, and the windows stay as they were. The compression row (at most 1 dB) reads 0.47 dB at tt where the settled chain gives 0.40 dB, so the row errs on the safe side.
+
+## Supply current swing after a wake-up
+The slow swing of the chain's supply current after fs (804 uA falling to 773 uA near 3 us after enable at tt, and back) is a lightly damped pole pair that the core's own gate filters form with the stack: the Mp gate's 150 kOhm and 15 pF from the stack output, the Mn gate's 150 kOhm and 10 pF coupled to the input node, and the Mf gate fed from the stack output through 1.5 pF. An AC run from iref to the supply current (schematic) peaks at 148 kHz with Q 2.05 and a decay time constant of 4.4 us at tt, and at 105 kHz with Q 1.98 and 6.0 us at ss_cold. Halving any one of the three resistors moves the peak, and halving the Mp gate's lowers Q to 1.3. In a woken chain the few mV that each gate carries when fs falls start the ring (Mn gate -3.35 mV and 28 uA of stack current 3 us after enable at tt). The bias generator sets only the low-impedance ends of these filters and fs only the starting error, so neither can remove the ring, and a change of the filters is a change to the drawn core, which was not made. At the LNA output the ring stays within 0.1 dB from 0.476 us after enable at tt, but at ss_cold it reaches -0.14 dB at 3.75 us and stays within 0.1 dB only from 4.94 us, still 0.05 dB off and rising at the end of the 8 us run (`make wake-tail`). The 1 dB wake-up row does not see it.
+
+## Charge meter read the sequencer cells' current high
+In a deck of the sequencer's cells alone, a charge meter on vddd (a current-controlled current source into a capacitor) read 4.368 uA at a 0.1 ns step limit and 4.274 uA at 20 ps, where `meas avg` over the same ten clock periods read 4.2458 and 4.2453 uA. The meter follows the step on the cells' fast edges, so the power bench takes both supplies from `meas avg`. The difference is 0.15 uW against the 1 mW row.
+
+## Wake bench gate error follows the tone's phase
+With the sequencer moved from its cells to d_cosim, the wake bench's Mp gate error went from 3.43 to 1.41 mV at tt and from 4.29 to 1.73 mV at ss_hot, while the wake-up time moved by 2.9 ns and 1.4 ns and the gain by 0.003 dB. fs now falls 0.41 ns earlier. The stack output and vbb carry the 403 MHz tone and are read at one instant 5 ns before fs falls, so the reading takes a different point of the tone. The row's limit of 20 mV is far above either figure, and the measure was left as it is.
+
+## Receiver wake-up bench too dear for two CI corners
+The rx_wake bench held two receivers side by side for 3.15 us, the woken one driven by the sequencer's RTL in d_cosim, and took 16 to 22 CPU minutes at tt, so CI ran the rx_wake_up row at tt only. Icarus cannot start twice in one ngspice session, which had ruled out a second run of the same receiver as its own reference. The bench now has one receiver and no XSPICE device. bias_en and fs come from PWL sources timed from the sequencer's clock count (the second gated clock edge after enable, fs low 10 periods later, through 2 kOhm with 100 ps edges), which agree with the sequencer in d_cosim within 1 ps at tt and ss_cold. After the woken run the deck alters the two sources to hold the receiver enabled and runs 1.5 us from the operating point, and the envelope from 0.5 us on is the reference (0.03 dB from the reading of a 3 us run at ss_cold). The sources are altered rather than the deck reparsed with reset, because reset also clears the analysis time that rusage reports. A run takes 13 to 18 CPU minutes on a shared machine, and the wake-up reads within 2 ns of the two-receiver deck at all five corners (signoff sim of each corner, extracted core).
+
+One intermediate sizing of the LO path's phase gates, tried while its drivers were mended for the inter-cell wires, left the woken receiver with no IF at all at ss_hot (-60.5 dB against its reference, and no LO ripple on I and Q, the signature of the divider stuck at 2xLO), while lo_gen_start had not yet been run on it. That sizing was dropped, and the LO path as it now stands wakes at every corner.
+
+## LO edges past 60 ps with the mixer on the LO path
+Loaded by the mixer through the shared 15 fF LO wires, lo_gen gives 64.9 ps at ss_cold and 68.2 ps at ss_hot, against 57 and 60 ps into a bare switch, and draws 0.290 mW at tt (lo_gen bench, schematic). The rise is set by the phase gate's pull-down of msn, which the drivers' Miller charge and the clock edge coupled through the clock devices hold up. A wider clock NMOS is slower and costs about 2 uW per um, and a wider driver trades about 0.3 ps per uW against the 0.3 mW budget. Three sizings were recorded: drivers of 10.5 and 4.5 um with wider phase-gate devices, a 48 um header and 8 pF on the driver rail (60.7 and 64.1 ps, 0.2986 mW); the same with a 6 um clock NMOS, a 5 um data device and a 96 um en device (57.0 and 59.7 ps, 0.2997 mW, but one of eight lo_gen_start copies stayed at 2xLO at ss_cold and power-down rose to 0.56 uA at ff_hot); and that with the header back at 24 um (58.1 and 61.1 ps, one copy stuck at ss_hot). The block keeps its earlier sizes, and the edge row stands open until a different driver stage is tried.
+
+## Divider start moved by the driver header's load
+A 48 um header on enb, or a header driven by a local inverter on en, shifted en against the clock enough that one of the eight lo_gen_start copies stayed at 2xLO, at ss_cold or at ss_hot. The start depends this closely on en's timing, so any change on en, enb or the latches must rerun lo_gen_start at both slow corners.
+
+## Estimated LO wire counted twice
+lo_gen's own 10 fF output wires and the 15 fF inter-cell LO wires were estimates of the same nets. With both, the LO path drew 0.314 mW and gave 78.5 ps at ss_cold. The LO wires, and the mixer's 20 fF IF wires, now live only in `ip/rx_wires.spice`, which the receiver, the lo_gen bench, the lo_gen_start bench and the mixer bench include.
