@@ -17,7 +17,7 @@ SOURCES = {
     "flow": "routed layout, OpenROAD",
     "stab": "extracted layout",
     "mixer": "transistors, mixer and LO path schematics",
-    "lo_gen": "transistors, LO path schematic",
+    "lo_gen": "transistors, LO path and mixer schematics",
     "lo_gen_start": "transistors, LO path and switch driver schematics",
 }
 # Figures whose source differs from the rest of their bench

@@ -237,8 +237,8 @@ Before the receiver's mixer and LO path are drawn, CI had to fit a machine with 
    * - R15
      - The estimated wires between the cells would sit only in the receiver's top level, so the LO power row and the mismatch samples would not see them.
      - serious
-     - R15_FIX
-     - R15_TEST
+     - One file, ``ip/rx_wires.spice``, holds the inter-cell wire estimates (stack output 20 fF, each LO net 15 fF, each IF output 20 fF). The receiver's top level and the mixer, lo_gen and lo_gen_start benches include it, and the lo_gen bench loads lo_gen with the mixer itself through those wires. lo_gen's own 10 fF output wires and the mixer's IF wires estimated the same nets, so they moved into the file rather than being added to it.
+     - Row rx_power_lo at tt, 0.290 mW (lo_gen bench). Own row lo_edges at ss_cold and ss_hot: 64.9 and 68.2 ps against 60 ps, unmet after three recorded sizings and pending. Row rx_image_rejection_mismatch, mixer bench with the wires: worst of 10 samples 48.6 dB.
    * - R16
      - The plan's CI table added to 201 CPU minutes, and the extracted cells would make every receiver run dearer.
      - serious
@@ -257,8 +257,8 @@ Before the receiver's mixer and LO path are drawn, CI had to fit a machine with 
    * - R19
      - lo_gen takes en and enb from the vdd domain, so with vddlo 0.24 V above vdd the driver header and the latches' en-gated devices see -0.24 V of gate-source voltage.
      - minor
-     - R19_FIX
-     - R19_TEST
+     - None needed. The receiver was run at ff and 70 C and at ss and 0 C with the two supplies at opposite ends of the specification's range, both ways, active and in power-down.
+     - ``doc/crossings_rx.md`` (``make crossings CROSSINGS_BLOCKS=rx``): with vdd 1.08 V and vddlo 1.32 V at ff and 70 C the power-down current is 0.380 uA (138 nA of it on vddlo); active, both ways, conversion gain 31.1 to 31.9 dB and image rejection 62 to 75 dB.
    * - R20
      - The rx bench read image rejection over half an IF period, which differs from a whole-period reading of the same run by several dB.
      - moderate

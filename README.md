@@ -2,7 +2,7 @@
 
 micwake is a duty-cycled, inductorless front end for the 401 to 406 MHz MedRadio band on IHP SG13G2, from a 1.2 V supply. It comes in two macros that share one LNA core. The LNA macro, micwake, is the first gain stage of an implant receiver and drives a mixer input (0.3 pF in parallel with 5 kOhm) through a source-follower buffer. The receiver front end, micwake_rx, replaces that buffer with a 25%-duty current-commutating I/Q mixer on the same branch current and adds an LO path that divides a 2xLO clock into four quadrature pulses, so the wanted 403 MHz channel comes out at 1 MHz IF as I and Q differential pairs. The signal path is a current-reuse complementary common-source driver with a PMOS source-follower shunt feedback for the 50 Ohm input match.
 
-What sets it apart is wake-up. Every gate in the signal path is biased through 150 kOhm behind a coupling capacitor, which gives time constants of microseconds. For a 10-cycle pulse (fs) after enable, fast-settle switches tie each slow gate to its bias line, boost legs drive the lines and the input node, and a small sequencer times the pulse from the 24 MHz system clock. The amplifier then reaches its settled gain 0.48 us after enable, where the bias resistors alone take 8.6 us (at tt with the extracted core, from the wake bench of the `make signoff` run named in the datasheet and from `make wake-nofs`).
+What sets it apart is wake-up. Every gate in the signal path is biased through 150 kOhm behind a coupling capacitor, which gives time constants of microseconds. For a 10-cycle pulse (fs) after enable, fast-settle switches tie each slow gate to its bias line, boost legs drive the lines and the input node, and a small sequencer times the pulse from the 24 MHz system clock. The amplifier then reaches its settled gain 0.47 us after enable, where the bias resistors alone take 8.6 us (at tt with the extracted core, from the wake bench of the `.ci/run` named in the datasheet and from `make wake-nofs` of 186a0ac).
 
 ```
             enable, clk (vddd domain)
@@ -44,15 +44,15 @@ The LNA core is drawn by `layout/lna_core.py`, a short klayout.db script that pl
 
 ## Results
 
-`doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The LNA's rows below come from one whole run of `make signoff` on this machine before the receiver (of 186a0ac, named in the datasheet), with the LNA core extracted from its layout, the bias generator, output buffer and switch drivers from their schematics, and the synthesised sequencer on the kit's standard cells in the wake, pd and pd_entry benches. The LNA's figures in the `signoff run` of cfb94b7 and of fe766e0, with the receiver, came out the same to the digits shown. The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
+`doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The LNA's rows below come from the `signoff run` of the last whole `.ci/run` (of 1bb3bb4, named in the datasheet), with the LNA core extracted from its layout and the bias generator, output buffer and switch drivers from their schematics. The sequencer runs as its RTL in d_cosim in the wake bench, and as the synthesised netlist on the kit's standard cells in the power, pd and pd_entry benches. The power bench holds the chain enabled from its operating point with the tone applied and the sequencer's cells running beside it on vddd (0.956 mW from vdd and 0.005 mW from vddd). The wake bench's figure of 0.966 mW in earlier runs was read 5 to 6 us after enable, on the settling tail described under the receiver. The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
 | Gain, 401 to 406 MHz | at least 13 dB | 18.03 dB | ss_hot | transistors, ac bench |
 | Noise figure | at most 6 dB | 5.56 dB | ss_hot | transistors, noise bench |
 | S11 | at most -8 dB | -12.3 dB | ss_hot | transistors, ac bench |
-| Active power, settled, tone applied, both supplies | at most 1.0 mW at tt | 0.966 mW | tt | transistors, wake bench |
-| Wake-up, enable to within 1 dB | at most 2 us | 0.477 us | ss_hot | transistors, wake bench |
+| Active power, settled, tone applied, both supplies | at most 1.0 mW at tt | 0.961 mW | tt | transistors, power bench |
+| Wake-up, enable to within 1 dB | at most 2 us | 0.476 us | ss_cold | transistors, wake bench |
 | Power-down current, reference off, both supplies | at most 1 uA at ff_hot | 0.514 uA | ff_hot | transistors, pd bench |
 | Model gain minus transistor gain at 403 MHz | within 1 dB | -0.19 dB | ss_hot | model bench |
 | Model gain at 403 MHz (own row) | at least 13 dB | 17.88 dB | ss_hot | model bench |
@@ -85,23 +85,28 @@ lo_gen divides the 2xLO clock by two with a pair of static latches. Each latch's
 
 The benches drive lo2_p and lo2_n from two 50 Ohm sources with 50 ps edges at exactly 50% duty. A 48% clock gives the I pulses 4% more time than the Q pulses, which the row at 48% holds to 25 dB of image rejection.
 
-The receiver's rows below come from `signoff run signoff/micwake.toml` on fe766e0 (started 2026-12-24 08:14 UTC, SIGNOFF PASS), with the LNA core extracted and the mixer, LO path, bias generator and switch drivers from their schematics. The mismatch row samples the mixer and LO path alone, and the LO power row reads the lo_gen block bench (see the datasheet for why).
+The receiver's rows below come from the `signoff run` of the last whole `.ci/run` (of 1bb3bb4), with the LNA core extracted, the mixer, LO path, bias generator and switch drivers from their schematics, and the inter-cell wires estimated. The mismatch row samples the mixer and LO path alone, and the LO power and edge rows read the lo_gen bench, which loads the LO path with the mixer (see the datasheet for why).
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| Conversion gain to 1 MHz IF, lesser of I and Q | at least 25 dB | 29.78 dB (31.74 dB at tt) | ss_hot | rx bench |
-| Image rejection, clock at 50% | at least 25 dB | 56.1 dB | ss_cold | rx bench |
-| Image rejection in 10 mismatch samples | at least 25 dB | 47.1 dB | tt | mixer bench |
-| Image rejection, clock at 48% (own row) | at least 25 dB | 30.0 dB | tt | rx bench |
-| S11 with the LO running (own row) | at most -8 dB | -11.5 dB | ss_hot | rx bench |
-| LO and 2xLO power at the in pin (own row) | at most -60 dBm | -117.3 dBm | ff_cold | rx bench |
-| Signal path power, vdd (own row) | at most 1.0 mW at tt | 0.959 mW | tt | rx bench |
-| LO path power, vddlo (own row) | at most 0.3 mW at tt | 0.280 mW | tt | lo_gen bench |
-| Wake-up of the IF envelope to 1 dB of a settled receiver (own row) | at most 2 us | 0.482 us | tt only | rx_wake bench |
+| Conversion gain to 1 MHz IF, lesser of I and Q | at least 25 dB | 29.49 dB (31.53 dB at tt) | ss_hot | rx bench |
+| Image rejection, clock at 50%, one whole IF period | at least 25 dB | 61.2 dB | ff_cold | rx bench |
+| Image rejection in 10 mismatch samples | at least 25 dB | 48.6 dB | tt | mixer bench |
+| Image rejection, clock at 48% (own row) | at least 25 dB | 30.6 dB | tt | rx bench |
+| S11 with the LO running (own row) | at most -8 dB | -10.9 dB | ss_hot | rx bench |
+| LO and 2xLO power at the in pin (own row) | at most -60 dBm | -117.3 dBm | tt | rx bench |
+| Signal path power, vdd (own row) | at most 1.0 mW at tt | 0.958 mW | tt | rx bench |
+| LO path power, vddlo (own row) | at most 0.3 mW at tt | 0.290 mW | tt | lo_gen bench |
+| Slowest LO edge at the switch gates (own row) | at most 60 ps at ss_cold and ss_hot | 68.2 ps, missed and pending | ss_hot | lo_gen bench |
+| Wake-up of the IF envelope to 1 dB of the enabled receiver (own row) | at most 2 us | 0.482 us (0.467 us at ss_cold) | tt and ss_cold | rx_wake bench |
 | LO path copies that fail to start, of eight enabled at eight clock phases (own row) | 0 | 0 | every corner | lo_gen_start bench |
 | Power-down current, clock running, reference off (own row) | at most 1 uA at ff_hot | 0.353 uA | ff_hot | rx_pd bench |
 
-The receiver's wake-up row runs at tt only in CI, because one rx_wake run, two receivers for 3 us with the 804 MHz clock, takes about 22 CPU minutes (1304 s in the `.ci/run` of c7140e8). Run outside CI on fe766e0 (signoff sim, extracted core, the other blocks from their schematics), the other corners gave 0.465 us at ss_cold, 0.480 us at ss_hot, 0.475 us at ff_cold and 0.476 us at ff_hot, and they stand in `signoff/pending` with the receiver's runs at the corner crossings. The first such runs, on d0c0a11, found a fault that the settled benches could not show: at ss_cold and ss_hot the divider could start in a state that runs at 2xLO, with no IF at all, which the skewed latches of fe766e0 and the lo_gen_start row now cover (see `doc/failures.md`). With fs held low the receiver was not awake by the end of its run at ss_cold, 3 us after enable, where its IF envelope was still 47.8 dB below the settled receiver's (`make rx-wake-nofs` on fe766e0, 2199 CPU seconds on a loaded machine). The receiver's noise figure is an estimate, 5.5 dB at tt against 4.5 dB for the LNA into the mixer, because ngspice has no periodic noise analysis (`make rx-noise`), and its IIP3 at IF is -27.3 dBm at tt (`make rx-tones`, on d0c0a11, before the latch change). Both are records outside CI, named in the datasheet.
+The receiver's wake-up bench holds one receiver and no XSPICE device. bias_en and fs come from bench sources timed from the sequencer's clock count (within 1 ps of the RTL in d_cosim), the woken run lasts 3 us after enable, and a second transient of the same receiver, enabled from its operating point, is the reference. One run takes 13 to 18 CPU minutes, so CI runs the row at tt and ss_cold and `make rx-wake-corners` the other three corners, which gave 0.481 us at ss_hot, 0.475 us at ff_cold and 0.476 us at ff_hot (signoff sim, extracted core, on the netlists of 1bb3bb4; ff_hot on an earlier sizing of the LO path's phase gates). With fs held low the woken receiver gives no IF for the whole 3 us at ss_cold (`make rx-wake-nofs`, 2.995 us, the end of the run). After a wake-up the IF envelope is +0.33 dB at 0.6 to 1.0 us and -0.27 dB at 2.5 to 2.9 us against the enabled receiver at tt. Part of that is a lightly damped pole pair of the core's gate filters (148 kHz and Q 2 at tt), which `make wake-tail` shows at the LNA output: within 0.1 dB from 0.476 us at tt, but only from 4.94 us at ss_cold (see `doc/failures.md`).
+
+The wires between the receiver's cells are estimated in one file, `ip/rx_wires.spice` (stack output to Mg 20 fF, each LO net 15 fF, each IF output 20 fF), which the receiver and the mixer, lo_gen and lo_gen_start benches include. The lo_gen bench loads the LO path with the mixer itself through those wires. With that load the slowest LO edge is 64.9 ps at ss_cold and 68.2 ps at ss_hot against the own row's 60 ps, and three recorded sizings that met it each lost a start copy or the power-down margin, so the row stands in `signoff/pending`. The receiver was also run at the crossings of the specification's ranges and with its two supplies 0.24 V apart either way (`doc/crossings_rx.md`, `make crossings CROSSINGS_BLOCKS=rx`), where no row that binds there was missed.
+
+The receiver's noise figure is an estimate, 5.5 dB at tt against 4.5 dB for the LNA into the mixer, because ngspice has no periodic noise analysis (`make rx-noise`), and its IIP3 at IF is -27.3 dBm at tt (`make rx-tones`, on d0c0a11, before the latch change). Both are records outside CI, named in the datasheet.
 
 ## Set-up
 
@@ -117,22 +122,24 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | Target | What it does |
 |---|---|
 | `make build` | installs the Python packages, compiles the sequencer for d_cosim, synthesises it with the flow's own synthesis and writes its netlist on the kit's cells (build/logic), compiles the Verilog-A model (build/model) and draws the core (build/gds) |
-| `make test` | pytest, then both sign-off runs |
+| `make test` | pytest and both sign-off runs side by side |
 | `make demo` | the chain, the model and the sequencer bench at one corner, figures only |
 | `make datasheet` | the wide AC and noise sweeps at five corners, the plots and the row table of `doc/datasheet.md`, after `make signoff`; outside CI |
 | `make seq` | the sequencer's testbench and reset test in Icarus |
 | `make flow` | the sequencer through the stock ORFS flow, into build/flow |
 | `make model-compress`, `make model-wake`, `make model-cosim` | the model's records in `doc/model_records.md`; outside CI |
 | `make layout-png` | redraws doc/lna_core_layout.png from the GDS |
-| `make crossings` | the shortest benches at the corner crossings, written to doc/crossings.md; outside CI |
+| `make crossings` | the shortest benches at the corner crossings, written to doc/crossings.md (CROSSINGS_BLOCKS=rx with CROSSINGS_DOCUMENT=doc/crossings_rx.md for the receiver's); outside CI |
 | `make p1db` | gain against input power from -50 to -20 dBm at one corner; outside CI |
 | `make blocker` | the -15 dBm blocker transient at ff_hot; outside CI |
 | `make wake-nofs` | the wake bench with fs held low; outside CI |
+| `make wake-tail` | the settling tail after a wake-up, to 8 us after enable at tt and ss_cold, time to within 0.1 dB; outside CI |
+| `make rx-wake-corners` | the receiver's wake-up row at ss_hot, ff_cold and ff_hot; outside CI |
 | `make rx-wake-nofs` | the receiver's wake-up with fs held low, at ss_cold unless RX_NOFS_CORNER says otherwise; outside CI |
 | `make rx-tones` | two tones at 403.0 and 403.2 MHz, -40 dBm each, through the receiver, IIP3 read at IF over 5 us; outside CI |
 | `make rx-noise` | the receiver's noise figure estimate from .noise; outside CI |
 
-The last whole run: `.ci/run` on a clean clone of c7140e8 beside a copy of the shared folder, with an empty HOME, on an otherwise idle machine with 8 cores (2026-12-24 from 09:23 UTC): pytest 207 passed, lna_core SIGNOFF PASS with 1 of 1 faults caught, micwake SIGNOFF PASS with every row met and 5 of 5 faults caught, in 45.8 minutes of wall time and 204 CPU minutes. That is over the plan's 180 CPU minutes and 30 minutes of wall time, and stands in `signoff/pending` as ci_cost. The wake bench (about 12 CPU minutes a corner) and model_tones (about 9 a corner) are most of it, and the receiver adds about 50 (rx_wake 22 at tt, six rx runs of under 2 each, ten mixer samples of under 1 each, lo_gen_start 4); the attempts to make the long benches cheaper are in `doc/failures.md`. The wall time is set by the rx_wake run, which signoff starts only after the locked rows' runs, about 19 minutes in, and the faults run after it. Before the receiver, `make signoff` of 186a0ac took 27.6 minutes on 8 cores and 129 CPU minutes.
+The last whole run: `.ci/run` on a clean clone of 1bb3bb4 beside a copy of the shared folder, with an empty HOME, on an otherwise idle machine with 8 cores (2026-12-24 from 21:18 UTC): pytest 228 passed, lna_core SIGNOFF PASS with 1 of 1 faults caught, micwake SIGNOFF OPEN with 35 of 36 rows met, the LO edge row missed and pending, and 5 of 5 faults caught, in 40.8 minutes of wall time and 209 CPU minutes (user and system time of the whole run). That is over the plan's 150 CPU minutes and about 30 minutes of wall time, and stands in `signoff/pending` as ci_cost. The five costliest benches, as the summed run times of their folders with eight runs sharing the cores: model_tones 61 minutes (five corners), rx_wake 32 (tt and ss_cold), rx 25 (five corners and the 48% duty case, each now one whole IF period), wake 23 (five corners, about 14 before the sequencer moved to d_cosim) and pd_entry 14. The faults took 7 minutes at the end. The wall time is set by rx_wake, whose own row signoff reaches only after the locked rows' runs, 17 minutes in. The earlier run of c7140e8 took 45.8 minutes and 204 CPU minutes with rx_wake at tt alone. The attempts to make the long benches cheaper are in `doc/failures.md`.
 
 ## Layout of the project
 

@@ -136,7 +136,7 @@ The slow swing of the chain's supply current after fs (804 uA falling to 773 uA 
 In a deck of the sequencer's cells alone, a charge meter on vddd (a current-controlled current source into a capacitor) read 4.368 uA at a 0.1 ns step limit and 4.274 uA at 20 ps, where `meas avg` over the same ten clock periods read 4.2458 and 4.2453 uA. The meter follows the step on the cells' fast edges, so the power bench takes both supplies from `meas avg`. The difference is 0.15 uW against the 1 mW row.
 
 ## Wake bench gate error follows the tone's phase
-With the sequencer moved from its cells to d_cosim, the wake bench's Mp gate error went from 3.43 to 1.41 mV at tt and from 4.29 to 1.73 mV at ss_hot, while the wake-up time moved by 2.9 ns and 1.4 ns and the gain by 0.003 dB. fs now falls 0.41 ns earlier. The stack output and vbb carry the 403 MHz tone and are read at one instant 5 ns before fs falls, so the reading takes a different point of the tone. The row's limit of 20 mV is far above either figure, and the measure was left as it is.
+With the sequencer moved from its cells to d_cosim, the wake bench's Mp gate error went from 3.43 to 1.41 mV at tt and from 4.29 to 1.73 mV at ss_hot (signoff sim of both decks), and the row's worst figure from 9.56 to 13.47 mV at ss_cold (the signoff runs of fe766e0 and of the `.ci/run` of 1bb3bb4), while the wake-up time moved by 2.9 ns and 1.4 ns and the gain by 0.003 dB. fs now falls 0.41 ns earlier. The stack output and vbb carry the 403 MHz tone and are read at one instant 5 ns before fs falls, so the reading takes a different point of the tone. The row's limit of 20 mV is far above either figure, and the measure was left as it is.
 
 ## Receiver wake-up bench too dear for two CI corners
 The rx_wake bench held two receivers side by side for 3.15 us, the woken one driven by the sequencer's RTL in d_cosim, and took 16 to 22 CPU minutes at tt, so CI ran the rx_wake_up row at tt only. Icarus cannot start twice in one ngspice session, which had ruled out a second run of the same receiver as its own reference. The bench now has one receiver and no XSPICE device. bias_en and fs come from PWL sources timed from the sequencer's clock count (the second gated clock edge after enable, fs low 10 periods later, through 2 kOhm with 100 ps edges), which agree with the sequencer in d_cosim within 1 ps at tt and ss_cold. After the woken run the deck alters the two sources to hold the receiver enabled and runs 1.5 us from the operating point, and the envelope from 0.5 us on is the reference (0.03 dB from the reading of a 3 us run at ss_cold). The sources are altered rather than the deck reparsed with reset, because reset also clears the analysis time that rusage reports. A run takes 13 to 18 CPU minutes on a shared machine, and the wake-up reads within 2 ns of the two-receiver deck at all five corners (signoff sim of each corner, extracted core).
@@ -151,3 +151,6 @@ A 48 um header on enb, or a header driven by a local inverter on en, shifted en 
 
 ## Estimated LO wire counted twice
 lo_gen's own 10 fF output wires and the 15 fF inter-cell LO wires were estimates of the same nets. With both, the LO path drew 0.314 mW and gave 78.5 ps at ss_cold. The LO wires, and the mixer's 20 fF IF wires, now live only in `ip/rx_wires.spice`, which the receiver, the lo_gen bench, the lo_gen_start bench and the mixer bench include.
+
+## Power-down entry bench kept its sequencer cells
+The pd_entry row counts both supplies after enable falls with the clock running, so the sequencer cells' leakage and gated-clock current are part of its figure. A variant with the chain woken by the RTL in d_cosim and the cells beside it on vddd, driving wire loads only, read 0.06945 uA against 0.06958 uA at tt and took 125 CPU seconds against 130 (signoff sim of both decks on a loaded machine), so it saved nothing and would have dropped the cells' drive of the chain's en_d and fs_d. The bench keeps the cells driving the chain.
