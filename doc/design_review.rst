@@ -197,12 +197,12 @@ The stacked I/Q mixer and its LO path were reviewed as a plan, before any circui
      - One receiver run of 3 us at 804 MHz needs 200,000 or more time points, and five corners with ten mismatch samples would have added two to three hours of CPU to CI.
      - serious
      - The rx bench is settled (enable high from the start, the divider given its state), so 0.15 us of settling and half an IF period of fit are enough. The mismatch samples run on iq_mixer and lo_gen alone, driven through the stack's output impedance. The receiver's decks run at reltol 1e-3 and trtol 20 with a 100 ps step limit, which at tt moves the conversion gain by 0.11 dB and S11 by 0.13 dB against the configuration's 1e-4 and 25 ps. Each receiver run prints its CPU seconds.
-     - rx bench, about 1.8 CPU minutes a run, and mixer bench, about 0.8 a sample, in the signoff run of cfb94b7; rx_wake 19 CPU minutes at tt (1148 s, d0c0a11) once ngspice's xtrtol gives its deck back the trtol that XSPICE devices take away, so CI runs it at tt only and signoff/pending lists the other corners, which were run outside CI. The README gives the whole run's wall time and CPU minutes.
+     - rx bench, about 1.8 CPU minutes a run, and mixer bench, about 0.8 a sample, in the signoff run of cfb94b7; rx_wake, with one receiver and no XSPICE device since R17, about 16 CPU minutes a corner in the ``.ci/run`` of 1bb3bb4 (947 s at tt, 994 s at ss_cold), so CI runs it at tt and ss_cold and ``make rx-wake-corners`` the other three. The README gives the whole run's wall time and CPU minutes.
    * - R11
      - A wake-up read against the woken receiver's own amplitude late in the run passes a receiver that takes 2.7 us (tt) or 3.3 us (ss_cold) with fs held low, and the raw magnitude of I + jQ swings by several dB every LO period.
      - serious
-     - The rx_wake deck holds a second receiver, enabled from the start and fed from the same source through its own 50 Ohm, as the settled reference. Each envelope is I and Q averaged over four LO periods with their DC removed, and the wake-up is the last time the two envelopes differ by more than 1 dB. The run lasts 3 us after enable.
-     - Row rx_wake_up at tt, and the other corners outside CI (0.465 to 0.480 us on fe766e0); ``make rx-wake-nofs`` at ss_cold with fs held low, 2.99 us, the end of its run (fe766e0); pytest cases with a known step under 14 mV of LO ripple and an 8 mV offset (returned within 10 ns) and with a copy that settles only to 0.8 of the reference
+     - The rx_wake deck gives the woken receiver a settled reference: first a second receiver beside it, enabled from the start, and since R17 a second transient of the same receiver, enabled from its operating point. Each envelope is I and Q averaged over four LO periods with their DC removed, and the wake-up is the last time the two envelopes differ by more than 1 dB. The run lasts 3 us after enable.
+     - Row rx_wake_up at tt and ss_cold (0.482 and 0.467 us in the ``.ci/run`` of 1bb3bb4), and the other corners with ``make rx-wake-corners``; ``make rx-wake-nofs`` at ss_cold with fs held low, 2.995 us, the end of its run; pytest cases with a known step under 14 mV of LO ripple and an 8 mV offset (returned within 10 ns) and with a copy that settles only to 0.8 of the reference
    * - R12
      - A master-slave divider spaces its outputs by the clock's high time, so a 45% clock gives 22.1 dB of image rejection at every corner.
      - serious
