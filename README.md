@@ -139,7 +139,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `make rx-tones` | two tones at 403.0 and 403.2 MHz, -40 dBm each, through the receiver, IIP3 read at IF over 5 us; outside CI |
 | `make rx-noise` | the receiver's noise figure estimate from .noise; outside CI |
 
-The last whole run: `.ci/run` on a clean clone of 1bb3bb4 beside a copy of the shared folder, with an empty HOME, on an otherwise idle machine with 8 cores (2026-12-24 from 21:18 UTC): pytest 228 passed, lna_core SIGNOFF PASS with 1 of 1 faults caught, micwake SIGNOFF OPEN with 35 of 36 rows met, the LO edge row missed and pending, and 5 of 5 faults caught, in 40.8 minutes of wall time and 209 CPU minutes (user and system time of the whole run). That is over the plan's 150 CPU minutes and about 30 minutes of wall time, and stands in `signoff/pending` as ci_cost. The five costliest benches, as the summed run times of their folders with eight runs sharing the cores: model_tones 61 minutes (five corners), rx_wake 32 (tt and ss_cold), rx 25 (five corners and the 48% duty case, each now one whole IF period), wake 23 (five corners, about 14 before the sequencer moved to d_cosim) and pd_entry 14. The faults took 7 minutes at the end. The wall time is set by rx_wake, whose own row signoff reaches only after the locked rows' runs, 17 minutes in. The earlier run of c7140e8 took 45.8 minutes and 204 CPU minutes with rx_wake at tt alone. The attempts to make the long benches cheaper are in `doc/failures.md`.
+The last whole run: `.ci/run` on a clean clone of 1bb3bb4 beside a copy of the shared folder, with an empty HOME, on an otherwise idle machine with 8 cores (2026-12-24 from 21:18 UTC): pytest 228 passed, lna_core SIGNOFF PASS with 1 of 1 faults caught, micwake SIGNOFF OPEN with 35 of 36 rows met, the LO edge row missed and pending, and 5 of 5 faults caught, in 40.8 minutes of wall time and 209 CPU minutes (user and system time of the whole run). That is over the plan's 150 CPU minutes and about 30 minutes of wall time, and stands in `signoff/pending` as ci_cost. The five costliest benches, as the summed run times of their folders with eight runs sharing the cores: model_tones 61 minutes (five corners), rx_wake 32 (tt and ss_cold), rx 25 (five corners and the 48% duty case, each now one whole IF period), wake 23 (five corners, about 14 before the sequencer moved to d_cosim) and pd_entry 14. The faults took 7 minutes at the end. The wall time is set by rx_wake, whose own row signoff reaches only after the locked rows' runs, 17 minutes in. A second `.ci/run`, on a clean clone of ef4158a (the same benches, documents changed only), from 22:04 UTC gave the same verdicts and took 45.3 minutes and 231 CPU minutes, so the same work varies by about 10% from run to run on this machine. The earlier run of c7140e8 took 45.8 minutes and 204 CPU minutes with rx_wake at tt alone. The attempts to make the long benches cheaper are in `doc/failures.md`.
 
 ## Layout of the project
 
