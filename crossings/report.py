@@ -23,7 +23,7 @@ LIMITS = "signoff/micwake.limits.toml"
 DOCUMENT = "doc/crossings.md"
 
 # shortest benches of each block and the crossings where they run
-LNA_BENCHES = ["ac", "noise", "stab", "pd", "pd_entry", "bias_gen_op", "wake", "compress"]
+LNA_BENCHES = ["ac", "noise", "stab", "power", "pd", "pd_entry", "bias_gen_op", "wake", "compress"]
 LNA_CORNERS = ["ff_hot_1v08", "ss_hot_bcs", "ff_cold_wcs", "sf", "fs"]
 RX_BENCHES = ["rx", "lo_gen", "lo_gen_start", "rx_pd"]
 RX_CORNERS = ["ss_cold_bcs", "ff_hot_1v08", "ff_cold_wcs"]

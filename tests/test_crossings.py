@@ -14,7 +14,7 @@ spec.loader.exec_module(report)
 
 GAIN = report.Row("gain", "ac.gain_min_db", "locked", min=13, unit="dB")
 NOISE = report.Row("noise_figure", "noise.nf_max_db", "locked", max=6, unit="dB")
-POWER = report.Row("power", "wake.p_active_mw", "locked", max=1.0, unit="mW", corners=["tt"])
+POWER = report.Row("power", "power.p_active_mw", "locked", max=1.0, unit="mW", corners=["tt"])
 STACK = report.Row("stack_dc_mismatch", "ac.v_stack", "locked", min=0.35, max=0.85, unit="V", samples=30)
 ROWS = [GAIN, NOISE, POWER, STACK]
 
@@ -36,10 +36,10 @@ def test_failed_measure_misses():
 
 
 def test_row_of_another_corner_is_for_information():
-    limit, verdict, missed = report.judge("wake.p_active_mw", [1.2], "ff_hot_1v08", ROWS, ["tt"])
+    limit, verdict, missed = report.judge("power.p_active_mw", [1.2], "ff_hot_1v08", ROWS, ["tt"])
     assert verdict == "missed (row binds at tt only)"
     assert missed == [(POWER, False)]
-    assert report.judge("wake.p_active_mw", [1.2], "tt", ROWS, ["tt"])[2] == [(POWER, True)]
+    assert report.judge("power.p_active_mw", [1.2], "tt", ROWS, ["tt"])[2] == [(POWER, True)]
 
 
 def test_mismatch_row_binds_at_typical():

@@ -16,7 +16,7 @@ The crossings configuration includes the sign-off configuration, so it simulates
 | sf | sf | 1.2 | 27 | typical |
 | fs | fs | 1.2 | 27 | typical |
 
-The LNA's benches (ac, noise, stab, pd, pd_entry, bias_gen_op, wake, compress) run at ff_hot_1v08, ss_hot_bcs, ff_cold_wcs, sf, fs, and the receiver's (rx, lo_gen, lo_gen_start, rx_pd) at ss_cold_bcs, ff_hot_1v08, ff_cold_wcs.
+The LNA's benches (ac, noise, stab, power, pd, pd_entry, bias_gen_op, wake, compress) run at ff_hot_1v08, ss_hot_bcs, ff_cold_wcs, sf, fs, and the receiver's (rx, lo_gen, lo_gen_start, rx_pd) at ss_cold_bcs, ff_hot_1v08, ff_cold_wcs.
 
 The LO path takes en and enb from the vdd domain, so the receiver also runs with its two supplies 0.24 V apart, each at one end of the specification's range, active (rx) and in power-down (rx_pd). The vddlo_offset parameter of those benches moves vddlo and the 2xLO clock's level from the corner's vdd. ss_cold_1v32 is ss_cold with vdd at the top of the range, for the case with vddlo below vdd. The rx bench's script reads its p_lo_mw at vddlo = vdd, so the split cases leave that figure out.
 
