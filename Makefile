@@ -17,7 +17,7 @@ build/python-packages.stamp: requirements.txt
 	mkdir -p build
 	touch $@
 
-build: build/python-packages.stamp build/logic/micwake_seq.vvp build/logic/micwake_seq_cells.spice build/model/micwake.osdi layout
+build: build/python-packages.stamp build/logic/micwake_seq.vvp build/logic/micwake_seq_cells.spice build/model/micwake.osdi layout pex
 
 build/logic/micwake_seq.vvp: logic/micwake_seq.sv logic/build.sh
 	bash logic/build.sh
@@ -168,6 +168,13 @@ PYTHON_EXE ?= python3
 .PHONY: layout layout-png
 layout:
 	$(PYTHON_EXE) layout/lna_core.py
+
+# The core's netlist that micwake's benches simulate: Magic's extraction, through the lna_core
+# configuration, which simulates it as it is, with its parallel fingers merged (layout/merge_fingers.py)
+.PHONY: pex
+pex: layout
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
+	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/pex/lna_core.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py
