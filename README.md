@@ -38,13 +38,13 @@ In micwake_rx the output buffer's place on the stack output is taken by the mixe
 
 The feedback follower carries the whole matched input current, 200 uA peak at -30 dBm, so it runs at 124 uA in moderate inversion. At its first bias of 70 uA it cut off on every cycle of a -30 dBm tone and the input node rectified (see `doc/failures.md`). In power-down the core clamps its slow nodes (the Mn, Mp and Mfs gates, the input node and the stack output), so the supply current falls under 1 uA within a microsecond of enable falling.
 
-The LNA core is drawn by `layout/lna_core.py`, a short klayout.db script that places the kit's PCells and joins them with straight wires and via stacks. The chain's rows simulate its extracted netlist, and the other blocks from their schematics.
+The LNA core is drawn by `layout/lna_core.py`, a short klayout.db script that places the kit's PCells and joins them with straight wires and via stacks. The chain's rows simulate its extracted netlist, in which `layout/merge_fingers.py` joins the fingers that Magic writes as separate transistors into one instance each (27 devices instead of 137, which halves the time of every run that holds the core), and the other blocks from their schematics.
 
 ![LNA core layout](doc/lna_core_layout.png)
 
 ## Results
 
-`doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The LNA's rows below come from the `signoff run` of the last whole `.ci/run` (of 1bb3bb4, named in the datasheet), with the LNA core extracted from its layout and the bias generator, output buffer and switch drivers from their schematics. The sequencer runs as its RTL in d_cosim in the wake bench, and as the synthesised netlist on the kit's standard cells in the power, pd and pd_entry benches. The power bench holds the chain enabled from its operating point with the tone applied and the sequencer's cells running beside it on vddd (0.956 mW from vdd and 0.005 mW from vddd). The wake bench's figure of 0.966 mW in earlier runs was read 5 to 6 us after enable, on the settling tail described under the receiver. The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
+`doc/datasheet.md` holds every row with its worst figure, corner and source, the plots and the figures beside the rows. The LNA's rows below come from the `signoff run` of the last whole `.ci/run` (of 6a9be62, named in the datasheet), with the LNA core extracted from its layout and the bias generator, output buffer and switch drivers from their schematics. The sequencer runs as its RTL in d_cosim in the wake bench, and as the synthesised netlist on the kit's standard cells in the power, pd and pd_entry benches. The power bench holds the chain enabled from its operating point with the tone applied and the sequencer's cells running beside it on vddd (0.956 mW from vdd and 0.005 mW from vddd). The wake bench's figure of 0.966 mW in earlier runs was read 5 to 6 us after enable, on the settling tail described under the receiver. The corners are those of the specification (tt at 1.2 V and 27 C; ss at 1.08 V, 0 C and 70 C with wcs passives; ff at 1.32 V, 0 C and 70 C with bcs passives).
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
@@ -85,12 +85,12 @@ lo_gen divides the 2xLO clock by two with a pair of static latches. Each latch's
 
 The benches drive lo2_p and lo2_n from two 50 Ohm sources with 50 ps edges at exactly 50% duty. A 48% clock gives the I pulses 4% more time than the Q pulses, which the row at 48% holds to 25 dB of image rejection.
 
-The receiver's rows below come from the `signoff run` of the last whole `.ci/run` (of 1bb3bb4), with the LNA core extracted, the mixer, LO path, bias generator and switch drivers from their schematics, and the inter-cell wires estimated. The mismatch row samples the mixer and LO path alone, and the LO power and edge rows read the lo_gen bench, which loads the LO path with the mixer (see the datasheet for why).
+The receiver's rows below come from the `signoff run` of the last whole `.ci/run` (of 6a9be62), with the LNA core extracted, the mixer, LO path, bias generator and switch drivers from their schematics, and the inter-cell wires estimated. The mismatch row samples the mixer and LO path alone, and the LO power and edge rows read the lo_gen bench, which loads the LO path with the mixer (see the datasheet for why).
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
 | Conversion gain to 1 MHz IF, lesser of I and Q | at least 25 dB | 29.49 dB (31.53 dB at tt) | ss_hot | rx bench |
-| Image rejection, clock at 50%, one whole IF period | at least 25 dB | 61.2 dB | ff_cold | rx bench |
+| Image rejection, clock at 50%, one whole IF period | at least 25 dB | 61.6 dB | ff_cold | rx bench |
 | Image rejection in 10 mismatch samples | at least 25 dB | 48.6 dB | tt | mixer bench |
 | Image rejection, clock at 48% (own row) | at least 25 dB | 30.6 dB | tt | rx bench |
 | S11 with the LO running (own row) | at most -8 dB | -10.9 dB | ss_hot | rx bench |
@@ -102,7 +102,7 @@ The receiver's rows below come from the `signoff run` of the last whole `.ci/run
 | LO path copies that fail to start, of eight enabled at eight clock phases (own row) | 0 | 0 | every corner | lo_gen_start bench |
 | Power-down current, clock running, reference off (own row) | at most 1 uA at ff_hot | 0.353 uA | ff_hot | rx_pd bench |
 
-The receiver's wake-up bench holds one receiver and no XSPICE device. bias_en and fs come from bench sources timed from the sequencer's clock count (within 1 ps of the RTL in d_cosim), the woken run lasts 3 us after enable, and a second transient of the same receiver, enabled from its operating point, is the reference. One run takes 13 to 18 CPU minutes, so CI runs the row at tt and ss_cold and `make rx-wake-corners` the other three corners, which gave 0.481 us at ss_hot, 0.475 us at ff_cold and 0.476 us at ff_hot (signoff sim, extracted core, on the netlists of 1bb3bb4; ff_hot on an earlier sizing of the LO path's phase gates). With fs held low the woken receiver gives no IF for the whole 3 us at ss_cold (`make rx-wake-nofs`, 2.995 us, the end of the run). After a wake-up the IF envelope is +0.33 dB at 0.6 to 1.0 us and -0.27 dB at 2.5 to 2.9 us against the enabled receiver at tt. Part of that is a lightly damped pole pair of the core's gate filters (148 kHz and Q 2 at tt), which `make wake-tail` shows at the LNA output: within 0.1 dB from 0.476 us at tt, but only from 4.94 us at ss_cold (see `doc/failures.md`).
+The receiver's wake-up bench holds one receiver and no XSPICE device. bias_en and fs come from bench sources timed from the sequencer's clock count (within 1 ps of the RTL in d_cosim), the woken run lasts 3 us after enable, and a second transient of the same receiver, enabled from its operating point, is the reference. One run took 8 CPU minutes in the last `.ci/run`, so CI runs the row at tt and ss_cold and `make rx-wake-corners` the other three corners, which gave 0.481 us at ss_hot, 0.475 us at ff_cold and 0.476 us at ff_hot (signoff sim, extracted core, on the netlists of 1bb3bb4; ff_hot on an earlier sizing of the LO path's phase gates). With fs held low the woken receiver gives no IF for the whole 3 us at ss_cold (`make rx-wake-nofs`, 2.995 us, the end of the run). After a wake-up the IF envelope is +0.33 dB at 0.6 to 1.0 us and -0.27 dB at 2.5 to 2.9 us against the enabled receiver at tt. Part of that is a lightly damped pole pair of the core's gate filters (148 kHz and Q 2 at tt), which `make wake-tail` shows at the LNA output: within 0.1 dB from 0.476 us at tt, but only from 4.94 us at ss_cold (see `doc/failures.md`).
 
 The wires between the receiver's cells are estimated in one file, `ip/rx_wires.spice` (stack output to Mg 20 fF, each LO net 15 fF, each IF output 20 fF), which the receiver and the mixer, lo_gen and lo_gen_start benches include. The lo_gen bench loads the LO path with the mixer itself through those wires. With that load the slowest LO edge is 64.9 ps at ss_cold and 68.2 ps at ss_hot against the own row's 60 ps, and three recorded sizings that met it each lost a start copy or the power-down margin, so the row stands in `signoff/pending`. The receiver was also run at the crossings of the specification's ranges and with its two supplies 0.24 V apart either way (`doc/crossings_rx.md`, `make crossings CROSSINGS_BLOCKS=rx`), where no row that binds there was missed.
 
@@ -121,7 +121,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 
 | Target | What it does |
 |---|---|
-| `make build` | installs the Python packages, compiles the sequencer for d_cosim, synthesises it with the flow's own synthesis and writes its netlist on the kit's cells (build/logic), compiles the Verilog-A model (build/model) and draws the core (build/gds) |
+| `make build` | installs the Python packages, compiles the sequencer for d_cosim, synthesises it with the flow's own synthesis and writes its netlist on the kit's cells (build/logic), compiles the Verilog-A model (build/model), draws the core (build/gds) and writes its extracted netlist with merged fingers (build/pex, `make pex`) |
 | `make test` | pytest and both sign-off runs side by side |
 | `make demo` | the chain, the model and the sequencer bench at one corner, figures only |
 | `make datasheet` | the wide AC and noise sweeps at five corners, the plots and the row table of `doc/datasheet.md`, after `make signoff`; outside CI |
@@ -139,14 +139,14 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `make rx-tones` | two tones at 403.0 and 403.2 MHz, -40 dBm each, through the receiver, IIP3 read at IF over 5 us; outside CI |
 | `make rx-noise` | the receiver's noise figure estimate from .noise; outside CI |
 
-The last whole run: `.ci/run` on a clean clone of 1bb3bb4 beside a copy of the shared folder, with an empty HOME, on an otherwise idle machine with 8 cores (2026-12-24 from 21:18 UTC): pytest 228 passed, lna_core SIGNOFF PASS with 1 of 1 faults caught, micwake SIGNOFF OPEN with 35 of 36 rows met, the LO edge row missed and pending, and 5 of 5 faults caught, in 40.8 minutes of wall time and 209 CPU minutes (user and system time of the whole run). That is over the plan's 150 CPU minutes and about 30 minutes of wall time, and stands in `signoff/pending` as ci_cost. The five costliest benches, as the summed run times of their folders with eight runs sharing the cores: model_tones 61 minutes (five corners), rx_wake 32 (tt and ss_cold), rx 25 (five corners and the 48% duty case, each now one whole IF period), wake 23 (five corners, about 14 before the sequencer moved to d_cosim) and pd_entry 14. The faults took 7 minutes at the end. The wall time is set by rx_wake, whose own row signoff reaches only after the locked rows' runs, 17 minutes in. A second `.ci/run`, on a clean clone of ef4158a (the same benches, documents changed only), from 22:04 UTC gave the same verdicts and took 45.3 minutes and 231 CPU minutes, so the same work varies by about 10% from run to run on this machine. The earlier run of c7140e8 took 45.8 minutes and 204 CPU minutes with rx_wake at tt alone. The attempts to make the long benches cheaper are in `doc/failures.md`.
+The last whole run: `.ci/run` on a clean clone of 6a9be62 beside a copy of the shared folder, with an empty HOME, on an otherwise idle machine with 8 cores (2026-12-24 from 23:50 UTC): pytest 234 passed, lna_core SIGNOFF PASS with 1 of 1 faults caught, micwake SIGNOFF OPEN with 35 of 36 rows met, the LO edge row missed and pending, and 5 of 5 faults caught, in 20.8 minutes of wall time and 116 CPU minutes (user and system time of the whole run, from /usr/bin/time). That is within the plan's 150 CPU minutes and about 30 minutes of wall time, and at that rate a 2-core machine would need about an hour. The five costliest benches, as the summed run times of their folders with eight runs sharing the cores: model_tones 30 minutes (five corners), rx_wake 16 (tt and ss_cold, 8 CPU minutes each), rx 14 (five corners and the 48% duty case), wake 11 (five corners) and mixer 10 (ten mismatch samples), with pd_entry 10 close behind. The micwake sign-off took 17.7 minutes for its rows and 2.9 for its faults. The earlier runs of 1bb3bb4 and ef4158a took 209 and 231 CPU minutes and 40.8 and 45.3 minutes. Most of the saving is the core's netlist: Magic writes each finger as its own transistor, and the chain benches now simulate the same extraction with parallel fingers merged (`make pex`, see `doc/failures.md`), which left every figure within 0.1% except the settled compression (0.03 dB lower at the fast corners, read on the chain's slow tail) and the mismatch samples, whose draws differ. rx_wake now starts about 9 minutes in, after the runs of the locked rows, and ends well before the rest.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level micwake.spice |
-| layout/ | the core's drawing script and the script of its picture |
+| layout/ | the core's drawing script, the script of its picture, and the finger merge of its extracted netlist |
 | logic/ | the sequencer in SystemVerilog, its testbench, reset test, flow script and netlist converter |
 | model/ | the Verilog-A model and its fitting benches and records |
 | datasheet/ | the scripts of the datasheet's plots and row table |

@@ -154,3 +154,6 @@ lo_gen's own 10 fF output wires and the 15 fF inter-cell LO wires were estimates
 
 ## Power-down entry bench kept its sequencer cells
 The pd_entry row counts both supplies after enable falls with the clock running, so the sequencer cells' leakage and gated-clock current are part of its figure. A variant with the chain woken by the RTL in d_cosim and the cells beside it on vddd, driving wire loads only, read 0.06945 uA against 0.06958 uA at tt and took 125 CPU seconds against 130 (signoff sim of both decks on a loaded machine), so it saved nothing and would have dropped the cells' drive of the chain's en_d and fs_d. The bench keeps the cells driving the chain.
+
+## Extracted core simulated finger by finger
+Magic writes every drawn finger of the core as its own transistor, so the extracted core held 137 PSP instances (56 for Mp, 24 for Mn) against 27 distinct devices, and the chain's netlist had 746 equations. Evaluating the devices took 92% of a transient's time (tones deck, 1 us at tt, `option acct`: 10,008 time points set by the 0.1 ns step limit, 22.6 s of 24.7 s in the device load). Fingers with the same gate, bulk, source and drain nets, model, w and l are one device, so `layout/merge_fingers.py` (`make pex`) merges them into one instance with m, keeps each net's junction area and perimeter, and copies every wire capacitor as it is. micwake's configuration names that netlist as the core's `extracted` netlist, which signoff matches against the schematic before each run, while the lna_core configuration still simulates Magic's netlist as it is. On the same deck the merged core took 11.4 s against 24.5 s, its operating point agreed within 0.02 uA of 798 uA, and its output within 2 nV over 0.3 us of the two tones. The rx bench at tt took 124 CPU seconds against 203 with every figure the same to four digits, and the wake bench at tt 100 CPU seconds against 320 in the `.ci/run` of ef4158a, with the same wake-up time and gain within 0.0001 dB (signoff sim of both, on an otherwise idle machine). The kit's MOS scales its mismatch with sqrt(m w l), so a merged device draws the same spread as its fingers together; the 30 gain samples at tt spread by 0.21 dB against 0.17 dB before, each a different set of draws.
