@@ -44,21 +44,21 @@ flow:
 seq: build/logic/micwake_seq_synth.v
 	bash logic/seq.sh
 
-# pytest and the short drawn-core run take a core each beside the long micwake run, which starts at once
+# Every configuration in signoff/ (the locked limits files are included by them), the long micwake
+# run first; pytest and the drawn cells' short runs take a core each beside it
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := signoff-micwake $(filter-out signoff-micwake,$(patsubst signoff/%.toml,signoff-%,$(CONFIGS)))
 test: build
-	$(MAKE) --no-print-directory -j3 --output-sync=target pytest signoff-core signoff-micwake
+	$(MAKE) --no-print-directory -j$(words pytest $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS) pytest
 
 pytest: build
 	python3 -m pytest -q tests
 
-signoff: signoff-core signoff-micwake
+signoff: $(SIGNOFF_RUNS)
 
-.PHONY: signoff-core signoff-micwake
-signoff-core: build
-	$(SIGNOFF) run signoff/lna_core.toml
-
-signoff-micwake: build
-	$(SIGNOFF) run $(CONFIG)
+.PHONY: $(SIGNOFF_RUNS)
+$(SIGNOFF_RUNS): signoff-%: build
+	$(SIGNOFF) run signoff/$*.toml
 
 # the whole chain at one corner, figures only
 demo: build
@@ -163,21 +163,24 @@ build/signoff/p1db/spec/p1db/tt/post.log:
 build/model_records/compress.json:
 	$(MAKE) model-compress
 
-# LNA core layout from the kit's PCells (python with klayout), and its picture in doc/
+# Drawn cells from the kit's PCells (python with klayout), and their pictures in doc/
 PYTHON_EXE ?= python3
+DRAWN_CELLS := lna_core iq_mixer
 .PHONY: layout layout-png
 layout:
-	$(PYTHON_EXE) layout/lna_core.py
+	for cell in $(DRAWN_CELLS); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
-# The core's netlist that micwake's benches simulate: Magic's extraction, through the lna_core
-# configuration, which simulates it as it is, with its parallel fingers merged (layout/merge_fingers.py)
+# The netlists that micwake's benches simulate: Magic's extraction of each drawn cell, through the
+# cell's own configuration, which simulates it as it is, with its parallel fingers merged
 .PHONY: pex
 pex: layout
-	$(SIGNOFF) extract signoff/lna_core.toml lna_core
-	python3 layout/merge_fingers.py build/extracted/lna_core.spice build/pex/lna_core.spice
+	for cell in $(DRAWN_CELLS); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell && \
+	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) layout/png.py
+	$(PYTHON_EXE) layout/png.py $(DRAWN_CELLS)
 
 pending:
 	@cat signoff/pending

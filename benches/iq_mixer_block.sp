@@ -121,8 +121,14 @@ let gain_i_db = 20*log10(amp_i_mv/amp_a_mv)
 let gain_q_db = 20*log10(amp_q_mv/amp_a_mv)
 let phase_qi_deg = ph((xq - j(yq))/(xi - j(yi)))*180/pi
 
+* image rejection from the amplitude ratio and the signed phase, Q leading I by 90 degrees
+let ratio_qi = amp_q_mv/amp_i_mv
+let cross_qi = 2*ratio_qi*cos((phase_qi_deg - 90)*pi/180)
+let irr_db = 10*log10((1 + cross_qi + ratio_qi^2)/(1 - cross_qi + ratio_qi^2))
+
 print i_branch_ua vbn_v gate_v gate_err_mv drain_v drain_min_v
 print ifi_cm_v ifq_cm_v
 print amp_a_mv amp_i_mv amp_q_mv gain_i_db gain_q_db phase_qi_deg
+print irr_db
 .endc
 .end

@@ -15,10 +15,16 @@ xsin ifi_n lo_in sw vss sg13_lv_nmos w=20u l=0.13u ng=4
 xsqn ifq_n lo_qn sw vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * IF loads
-xrip ifi_p vdd vss rppd w=1u l=15u          $ 3.9k, a quarter of the branch current drops 0.14 V
-xrin ifi_n vdd vss rppd w=1u l=15u
-xrqp ifq_p vdd vss rppd w=1u l=15u
-xrqn ifq_n vdd vss rppd w=1u l=15u
+* Each load is two series units, interdigitated with the other loads in the layout. A unit is
+* 7.365 um long, not 7.5 um, because the second unit's contacts add about 70 Ohm.
+xrip1 ifi_p rip vss rppd w=1u l=7.365u      $ 3.9k, a quarter of the branch current drops 0.14 V
+xrip2 rip vdd vss rppd w=1u l=7.365u
+xrin1 ifi_n rin vss rppd w=1u l=7.365u
+xrin2 rin vdd vss rppd w=1u l=7.365u
+xrqp1 ifq_p rqp vss rppd w=1u l=7.365u
+xrqp2 rqp vdd vss rppd w=1u l=7.365u
+xrqn1 ifq_n rqn vss rppd w=1u l=7.365u
+xrqn2 rqn vdd vss rppd w=1u l=7.365u
 xcip ifi_p vdd cap_cmim w=59u l=59u         $ 5.2 pF, pole at 8 MHz with the IF amplifier's input
 xcin ifi_n vdd cap_cmim w=59u l=59u
 xcqp ifq_p vdd cap_cmim w=59u l=59u
@@ -33,7 +39,4 @@ xsgp g fsb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * power-down clamp
 xcgg g enb vss vss sg13_lv_nmos w=1u l=0.13u            $ full vdd on the clamp gate, so minimum size
 
-* estimated wire loads
-xwg g vss cparasitic c=5f
-xwsw sw vss cparasitic c=10f
 .ends iq_mixer

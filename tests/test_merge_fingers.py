@@ -11,27 +11,28 @@ import merge_fingers  # noqa: E402
 CASE = Path(__file__).parent / "cases" / "fingers.spice"
 
 
-def instances(text):
-    found = {}
+def mos_lines(text):
+    """(name, [d, g, s, b], parameters) of each MOS instance of a netlist."""
+    found = []
     for line in text.splitlines():
         tokens = line.split()
         if len(tokens) > 5 and tokens[5].startswith("sg13_"):
-            values = dict(token.split("=", 1) for token in tokens[6:])
-            found[tokens[0]] = (tokens[1:5], {key: value for key, value in values.items()})
+            found.append((tokens[0], tokens[1:5], dict(token.split("=", 1) for token in tokens[6:])))
     return found
 
 
+def instances(text):
+    return {name: (nets, values) for name, nets, values in mos_lines(text)}
+
+
 def junction_sums(text):
-    """Junction area on each (instance group, net), summed over fingers, from a netlist's MOS lines."""
+    """Junction area on each (device, net), summed over fingers."""
     sums = {}
-    for line in text.splitlines():
-        tokens = line.split()
-        if len(tokens) > 5 and tokens[5].startswith("sg13_"):
-            values = dict(token.split("=", 1) for token in tokens[6:])
-            count = int(values.get("m", "1"))
-            key = (tokens[2], tokens[4], frozenset((tokens[1], tokens[3])), values["w"], values["l"])
-            for net, area in ((tokens[1], "ad"), (tokens[3], "as")):
-                sums[key, net] = sums.get((key, net), 0.0) + count * merge_fingers.number(values[area])
+    for _, (drain, gate, source, bulk), values in mos_lines(text):
+        count = int(values.get("m", "1"))
+        key = (gate, bulk, frozenset((drain, source)), values["w"], values["l"])
+        for net, area in ((drain, "ad"), (source, "as")):
+            sums[key, net] = sums.get((key, net), 0.0) + count * merge_fingers.number(values[area])
     return sums
 
 
