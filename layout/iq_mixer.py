@@ -1,19 +1,8 @@
 """I/Q mixer layout from the kit's PCells, written to build/gds/iq_mixer.gds."""
 
-import os
-import sys
 from collections import defaultdict
-from pathlib import Path
 
-import klayout.db as db
-
-sys.modules["pya"] = db
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
-
-ROOT = Path(__file__).resolve().parents[1]
-OUT = ROOT / "build/gds/iq_mixer.gds"
+from draw import LAYERS, Drawing, snap
 
 # Branches in the order of the LO pins, top to bottom, with their IF nodes
 BRANCHES = ("ip", "qp", "in", "qn")
@@ -28,8 +17,8 @@ RHIGH = (0.5, 46.0)
 CG = 32.0
 CIF = 59.0
 
-# Floor plan: the channel at the bottom, the Mg row, the LO tracks, the quad and load resistors,
-# the IF tracks, and the 2 x 2 array of IF capacitors on top
+# Floor plan: Cg at the bottom, the channel, the row of Mg, its gate switches and Rg, the LO tracks,
+# the quad and load resistors, the IF tracks, and the 2 x 2 array of IF capacitors on top
 ROW = 12.5                    # Mg and its gate switches
 LO_TRACKS = (24.2, 22.8, 21.4, 20.0)  # lo_ip to lo_qn, Metal3
 QUAD_ROW = 26.0
@@ -37,55 +26,19 @@ QUAD_X = 3.0
 IF_TRACKS = (33.0, 34.2, 35.4, 36.6)  # Metal4, from the quad side up
 BANK_X, BANK_Y = 16.0, 23.2
 MID_TRACKS = (22.0, 21.2, 20.4, 19.6)  # between the two units of each load, Metal2
-RHIGH_X, RHIGH_Y = 38.0, 28.0
-CG_X, CG_Y = 92.0, 11.0
+RHIGH_X, RHIGH_Y = 36.0, 15.0
+CG_X, CG_Y = 4.0, -32.5       # under Mg, below the channel
 ARRAY_X, ARRAY_Y, ARRAY_GAP = 1.0, 50.0, 10.0
 VDD_STRAP_X = 86.75
 
-LAYERS = {
-    "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("iq_mixer")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("iq_mixer")
+layout = drawing.layout
+box, label, place, cut, stack = drawing.box, drawing.label, drawing.place, drawing.cut, drawing.stack
 
 
 # Drawing
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(name, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(name, text, x, y):
-    top.shapes(layout.layer(LAYERS[name][0], 25)).insert(db.DText(text, x, y))
-
-
-def place(kind, params, x, y, rotation=0):
-    cell = layout.create_cell(kind, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, snap(x), snap(y))))
-    return cell
-
-
-def cut(name, x, y, size=0.19):
-    x, y = snap(x), snap(y)
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def pad(name, x, y, half=0.2):
     box(name, x - half, y - half, x + half, y + half)
-
-
-def stack(x, y, bottom, upper):
-    place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 2, "vn_rows": 2,
-                        "vt1_columns": 2, "vt1_rows": 2}, x, y)
 
 
 def vertical(name, x, y1, y2, half=0.15):
@@ -98,10 +51,10 @@ def metal1_boxes(cell):
     return sorted((shape.dbox for shape in shapes.each()), key=lambda found: (found.bottom, found.left))
 
 
-# Channel of Metal4 tracks at the bottom
-TRACKS = [("g", 0.5), ("vbn", 0.5), ("fs", 0.5), ("fsb", 0.5), ("enb", 0.5), ("en", 0.5),
+# Channel of Metal4 tracks under the Mg row
+TRACKS = [("vbn", 0.5), ("fs", 0.5), ("fsb", 0.5), ("enb", 0.5), ("en", 0.5),
           ("vdd", 1.0), ("vss", 1.0)]
-track_y, edge = {}, 10.0
+track_y, edge = {}, 9.0
 for net, width in TRACKS:
     track_y[net] = edge - width / 2
     edge -= width + 0.5
@@ -247,6 +200,23 @@ for i, name in enumerate(strips):
         if_riser(name, quad.strip(i), y)
 
 
+# g line on Metal5 above the channel, and the x of Cg's strap
+G_Y, G_STRAP_X = 11.0, 34.5
+g_reach = []
+
+
+def lift(x, y, metal1=False):
+    """Metal3 from a Metal2 (or Metal1) point down to the g line, then up onto it."""
+    x, y = snap(x), snap(y)
+    if metal1:
+        cut("Via1", x, y)
+    pad("Metal2", x, y)
+    cut("Via2", x, y)
+    vertical("Metal3", x, y, G_Y)
+    stack(x, G_Y, "Metal3", "Metal5")
+    g_reach.append(x)
+
+
 # Mg and its gate switches
 def sized(kind, finger, fingers, nets, x):
     return Mos(kind, finger, 0.13, alternate(*nets, fingers), x, ROW)
@@ -261,7 +231,7 @@ y = mg.bar("vss", True, taps=[left, right])
 for fraction in (1 / 4, 3 / 4):
     drop("vss", mg.x + fraction * (mg.right - mg.x), y)
 drain_y = mg.bar("sw", False)
-drop("g", mg.gate(MG_FINGERS // 2), mg.gates(range(MG_FINGERS)), metal1=True)
+lift(mg.gate(MG_FINGERS // 2), mg.gates(range(MG_FINGERS)), metal1=True)
 
 # sw strap: Metal5 from the Mg drain bar to the centre of the quad's sw bar. It crosses the middle pair's
 # gate straps, and is drawn on Metal5 to stay three levels above them, because a gate-to-sw overlap on one
@@ -278,9 +248,11 @@ SWITCHES = [
 
 
 def switch(kind, finger, fingers, nets, gate_net, x):
-    device = sized(kind, finger, fingers, nets, x)
+    # g takes the inner strips of an even device, so that it carries one drain less
+    outer = nets[::-1] if fingers % 2 == 0 else nets
+    device = sized(kind, finger, fingers, outer, x)
     device.bar(nets[0], True, reach=[x - 0.75])
-    drop(nets[0], x - 0.75, device.bar_y(True))
+    lift(x - 0.75, device.bar_y(True))
     device.bar(nets[1], False, reach=[device.right + 0.75])
     drop(nets[1], device.right + 0.75, device.bar_y(False))
     drop(gate_net, device.gate(fingers // 2), device.gates(range(fingers)), metal1=True)
@@ -313,7 +285,7 @@ switch_end = switches(right + 2.0)
 assert switch_end < RHIGH_X - 1.0, "the gate switches reach the Rg drop"
 
 
-# Rg beside the load resistors, its ends dropped to the channel
+# Rg past the gate switches, its g end first
 def resistor(x, y):
     """An rhigh from x to the right, centred on y; returns its terminals' centres."""
     length = RHIGH[1]
@@ -321,8 +293,9 @@ def resistor(x, y):
     return x, x + length + 0.56
 
 
-for end, net in zip(resistor(RHIGH_X, RHIGH_Y), ("vbn", "g")):
-    drop(net, end, RHIGH_Y, metal1=True)
+g_end, vbn_end = resistor(RHIGH_X, RHIGH_Y)
+lift(g_end, RHIGH_Y, metal1=True)
+drop("vbn", vbn_end, RHIGH_Y, metal1=True)
 
 
 # IF load resistors: each load in two series units, the units in the order ABCD DCBA. The first unit of a
@@ -426,15 +399,19 @@ for branch, y in zip(BRANCHES, IF_TRACKS):
     box("Metal4", if_start, y - 0.3, if_end, y + 0.3)
     label("Metal4", IF_NET[branch], if_end - 0.3, y)
 
-# Cg: bottom plate on pin a, drawn out to the right edge; top plate tab to the left, down to g
+# g line
+assert min(g_reach) < G_STRAP_X < max(g_reach), "Cg's strap lands on the g line"
+box("Metal5", min(g_reach) - 0.35, G_Y - 0.31, max(g_reach) + 0.35, G_Y + 0.31)
+
+# Cg: top plate strap straight up across the channel on TopMetal1, bottom plate tab down to pin a.
+# Cg sits under Mg to keep g short. Behind Cg, g and a are one node at 403 MHz, and every fF on
+# either loads the stack output.
 cmim(CG, CG_X, CG_Y)
-tab_y = CG_Y + 3.0
-box("TopMetal1", CG_X - 3.55, tab_y - 1.05, CG_X + 3.0, tab_y + 1.05)
-stack(CG_X - 2.5, tab_y, "Metal3", "TopMetal1")
-vertical("Metal3", CG_X - 2.5, tab_y, track_y["g"])
-land("g", CG_X - 2.5)
-box("Metal5", CG_X + CG, CG_Y + 10.0, array_right + 0.6, CG_Y + 14.0)
-label("Metal5", "a", array_right, CG_Y + 12.0)
+box("TopMetal1", G_STRAP_X - 1.05, CG_Y + CG - 3.0, G_STRAP_X + 1.05, G_Y + 1.05)
+stack(G_STRAP_X, G_Y, "Metal5", "TopMetal1")
+pin_x = CG_X + CG / 2
+box("Metal5", pin_x - 1.0, CG_Y - 1.6, pin_x + 1.0, CG_Y)
+label("Metal5", "a", pin_x, CG_Y - 1.3)
 
 # Tracks, ports out to the left edge
 PORTS = ("vbn", "fs", "fsb", "en", "enb", "vdd", "vss")
@@ -445,6 +422,4 @@ for net, width in TRACKS:
         label("Metal4", net, 0.3, track_y[net])
     box("Metal4", x1, track_y[net] - width / 2, x2, track_y[net] + width / 2)
 
-OUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUT))
-print(f"{OUT.relative_to(ROOT)}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+drawing.write()

@@ -1,16 +1,8 @@
 """LNA core layout from the kit's PCells, written to build/gds/lna_core.gds."""
 
-import os
-import sys
 from collections import defaultdict
-from pathlib import Path
 
-import klayout.db as db
-
-sys.modules["pya"] = db
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+from draw import Drawing, snap
 
 # Transistors of the core netlist: w (um), l (um), fingers
 SIZES = {
@@ -57,52 +49,13 @@ CP_X = SHEET_X + 6.9
 CN_X = CP_X + CP + 2
 CF_X = CN_X + CN + 2.4
 
-ROOT = Path(__file__).resolve().parents[1]
-OUT = ROOT / "build/gds/lna_core.gds"
-
-LAYERS = {
-    "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("lna_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("lna_core")
+box, label, place, cut, stack = drawing.box, drawing.label, drawing.place, drawing.cut, drawing.stack
 
 
 # Drawing
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(name, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(name, text, x, y):
-    top.shapes(layout.layer(LAYERS[name][0], 25)).insert(db.DText(text, x, y))
-
-
-def place(kind, params, x, y, rotation=0):
-    cell = layout.create_cell(kind, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, snap(x), snap(y))))
-
-
-def cut(name, x, y, size=0.19):
-    x, y = snap(x), snap(y)
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def pad(x, y):
     box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def stack(x, y, bottom, upper):
-    place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 2, "vn_rows": 2,
-                        "vt1_columns": 2, "vt1_rows": 2}, x, y)
 
 
 def riser(x, y1, y2):
@@ -496,6 +449,4 @@ for net, width in TRACKS:
         label("Metal4", net, right_edge - 0.3, track_y[net])
     box("Metal4", x1, track_y[net] - width / 2, x2, track_y[net] + width / 2)
 
-OUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUT))
-print(f"{OUT.relative_to(ROOT)}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+drawing.write()

@@ -157,3 +157,20 @@ The pd_entry row counts both supplies after enable falls with the clock running,
 
 ## Extracted core simulated finger by finger
 Magic writes every drawn finger of the core as its own transistor, so the extracted core held 137 PSP instances (56 for Mp, 24 for Mn) against 27 distinct devices, and the chain's netlist had 746 equations. Evaluating the devices took 92% of a transient's time (tones deck, 1 us at tt, `option acct`: 10,008 time points set by the 0.1 ns step limit, 22.6 s of 24.7 s in the device load). Fingers with the same gate, bulk, source and drain nets, model, w and l are one device, so `layout/merge_fingers.py` (`make pex`) merges them into one instance with m, keeps each net's junction area and perimeter, and copies every wire capacitor as it is. micwake's configuration names that netlist as the core's `extracted` netlist, which signoff matches against the schematic before each run, while the lna_core configuration still simulates Magic's netlist as it is. On the same deck the merged core took 11.4 s against 24.5 s, its operating point agreed within 0.02 uA of 798 uA, and its output within 2 nV over 0.3 us of the two tones. The rx bench at tt took 124 CPU seconds against 203 with every figure the same to four digits, and the wake bench at tt 100 CPU seconds against 320 in the `.ci/run` of ef4158a, with the same wake-up time and gain within 0.0001 dB (signoff sim of both, on an otherwise idle machine). The kit's MOS scales its mismatch with sqrt(m w l), so a merged device draws the same spread as its fingers together; the 30 gain samples at tt spread by 0.21 dB against 0.17 dB before, each a different set of draws.
+
+## Split mixer loads read 1.8% high
+Drawn as two 7.5 um rppd units in series, each IF load read 3993.8 Ohm at tt against 3923.8 Ohm for one 15 um unit (an op deck of the kit's rppd, signoff sim), because the second unit adds its two contacts of about 35 Ohm each. The units are now 7.365 um long, and a pair reads 3924.4 Ohm at tt, 4288.6 Ohm at ss_cold and 3567.7 Ohm at ff_hot, within 0.12% of one 15 um unit.
+
+## First mixer layout with a Via4 on a track end
+The first DRC run of iq_mixer found one V4.c1 error at (87.05, 3.5). The channel's vdd track ended 0.3 um past the centre of the strap from the capacitor sheet, which left the outer of its two Via4 cuts on the track's end. The track now reaches past the outer cut.
+
+## LO path quadrature missed on unequal phase wires
+The first drawing of lo_gen gave 2.45 ps of quadrature error at tt (lo_gen bench, extracted). Its phase nets carried 33.6 to 36.6 fF of wire, because the latch devices on mrn and srn sat 10 um further along their rows than those on msn and ssn, and the narrower slave row had longer stubs. The set-input devices were put side by side with matched tracks, both latch rows given one offset and the phase spines padded to one length. The nets then carried 20.3 to 21.0 fF, and the error was 0.67 ps at tt and 1.70 ps at ss_cold, within the 2 ps row of the lo_gen configuration.
+
+## Drawn LO path far above its wire estimates
+The first lo_gen drawing that passed DRC, LVS and its quadrature row drew each row of devices above its own channel of Metal4 tracks and carried the nets between rows on vertical spines. Each phase node then held about 21 fF of wire and each latch node 20 to 26 fF, against the 5 fF that the schematic had estimated. Extracted, the LO path drew 0.369 mW at tt against the 0.3 mW row (0.266 mW on the schematic without estimates), its edges reached 75 and 79 ps at ss_cold and ss_hot, and all eight lo_gen_start copies stayed at 2xLO at both slow corners (signoff sim with lo_gen extracted). Schematic runs at ss_cold with loads added showed the start failure comes from the latch nodes: 20 fF on each latch node alone stuck eight of eight copies, 20 fF on each phase node alone none, and 10 fF on the latch nodes with 20 fF on the phase nodes one. The latch skew was set for 5 fF, so a start from both outputs high no longer resolves within a pulse. The drawing was not given to the receiver.
+
+## Drawn mixer's input node lost receiver gain
+The first drawing of the I/Q mixer cost the receiver 0.56 dB of conversion gain at tt against the mixer's schematic (31.04 against 31.60 dB, rx bench, the schematic without its estimated wires) and 0.59 dB at ss_hot against the schematic run of 6a9be62. Runs of the rx bench with single capacitances deleted from the extracted netlist traced it: deleting the 24 fF on the Mg gate net g gave back 0.32 dB, the 10.8 fF from the input a to the substrate (the bottom plate of the coupling capacitor Cg) 0.11 dB, and the switch node, the LO nets and the quad's dummies under 0.04 dB each. Behind the 1.5 pF of Cg, g and a are one node at 403 MHz, so every fF on either loads the stack output, about 0.015 dB a fF. Cg sat at the far right of the cell, and g ran from it to Mg as a Metal4 track of the bottom channel over 80 um, beside vbn for 30 um.
+
+Three recorded attempts moved Cg under Mg, below the channel, with its top plate rising on TopMetal1 to a 29 um Metal5 line that collects Mg's gate, the gate switches and Rg, put pin a on the bottom edge at Cg, turned Rg into the Mg row, and took g to the inner strips of the fast-settle switches. The two nets went from 33.0 to 29.1, 27.4 and 26.7 fF of load, about 16 fF of it Cg's own plates, and the receiver from 31.04 to 31.10, 31.16 and 31.17 dB at tt (28.90 to 28.97, 29.03 and 29.03 dB at ss_hot). On one tree the final drawing is 0.45 dB (tt) and 0.52 dB (ss_hot) below the schematic, so ss_hot stays 0.02 dB outside the 0.5 dB aimed at. The cell grew from 129.6 x 177.1 um to 129.6 x 212.7 um.
