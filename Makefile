@@ -165,7 +165,7 @@ build/model_records/compress.json:
 
 # Drawn cells from the kit's PCells (python with klayout), and their pictures in doc/
 PYTHON_EXE ?= python3
-DRAWN_CELLS := lna_core iq_mixer
+DRAWN_CELLS := lna_core iq_mixer lo_gen
 .PHONY: layout layout-png
 layout:
 	for cell in $(DRAWN_CELLS); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done

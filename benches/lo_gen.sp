@@ -93,6 +93,17 @@ let qp_to_in_ps = (t_in - t_qp) * 1e12
 let in_to_qn_ps = (t_qn - t_in) * 1e12
 let qn_to_ip_ps = (t_ip2 - t_qn) * 1e12
 let lo_period_ps = (t_ip2 - t_ip) * 1e12
+
+* quadrature, the largest departure of an edge spacing from a quarter period
+let quarter_ps = lo_period_ps / 4
+let quad_skew_ps = abs(ip_to_qp_ps - quarter_ps)
+foreach spacing qp_to_in_ps in_to_qn_ps qn_to_ip_ps
+  let skew = abs($spacing - quarter_ps)
+  if skew > quad_skew_ps
+    let quad_skew_ps = skew
+  end
+end
+
 let rise_max_ps = r_ip
 if r_qp > rise_max_ps
   let rise_max_ps = r_qp
@@ -122,7 +133,7 @@ end
 let i_vddlo_ua = i_mean * 1e6
 let p_lo_mw = i_mean * v(vddlo)[0] * 1e3
 print width_ip_ps width_qp_ps width_in_ps width_qn_ps
-print ip_to_qp_ps qp_to_in_ps in_to_qn_ps qn_to_ip_ps lo_period_ps
+print ip_to_qp_ps qp_to_in_ps in_to_qn_ps qn_to_ip_ps lo_period_ps quad_skew_ps
 print rise_max_ps fall_max_ps edge_max_ps i_vddlo_ua p_lo_mw
 
 * power-down, clock still running

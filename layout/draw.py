@@ -24,27 +24,29 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-class Drawing:
-    """One top cell on the 5 nm grid, written to build/gds/NAME.gds."""
+class Canvas:
+    """Shapes, labels, cuts and the kit's PCells drawn into one cell of a layout."""
 
-    def __init__(self, name):
-        self.name = name
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-        self.layer = {layer: self.layout.layer(*number) for layer, number in LAYERS.items()}
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.layer = {layer: layout.layer(*number) for layer, number in LAYERS.items()}
 
     def box(self, name, x1, y1, x2, y2):
         x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-        self.top.shapes(self.layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        self.cell.shapes(self.layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def label(self, name, text, x, y):
-        self.top.shapes(self.layout.layer(LAYERS[name][0], 25)).insert(db.DText(text, x, y))
+        self.cell.shapes(self.layout.layer(LAYERS[name][0], 25)).insert(db.DText(text, snap(x), snap(y)))
 
     def place(self, kind, params, x, y, rotation=0):
         cell = self.layout.create_cell(kind, "SG13_dev", params)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, snap(x), snap(y))))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, snap(x), snap(y))))
         return cell
+
+    def insert(self, canvas, transform):
+        """An instance of another canvas's cell."""
+        self.cell.insert(db.DCellInstArray(canvas.cell.cell_index(), transform))
 
     def cut(self, name, x, y, size=0.19):
         x, y = snap(x), snap(y)
@@ -53,6 +55,21 @@ class Drawing:
     def stack(self, x, y, bottom, upper):
         self.place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 2, "vn_rows": 2,
                                  "vt1_columns": 2, "vt1_rows": 2}, x, y)
+
+
+class Drawing(Canvas):
+    """One top cell on the 5 nm grid, written to build/gds/NAME.gds, and the cells below it."""
+
+    def __init__(self, name):
+        self.name = name
+        layout = db.Layout()
+        layout.dbu = 0.001
+        super().__init__(layout, layout.create_cell(name))
+        self.top = self.cell
+
+    def canvas(self, name):
+        """A new cell of this layout to draw into."""
+        return Canvas(self.layout, self.layout.create_cell(name))
 
     def write(self):
         out = ROOT / f"build/gds/{self.name}.gds"

@@ -174,3 +174,13 @@ The first lo_gen drawing that passed DRC, LVS and its quadrature row drew each r
 The first drawing of the I/Q mixer cost the receiver 0.56 dB of conversion gain at tt against the mixer's schematic (31.04 against 31.60 dB, rx bench, the schematic without its estimated wires) and 0.59 dB at ss_hot against the schematic run of 6a9be62. Runs of the rx bench with single capacitances deleted from the extracted netlist traced it: deleting the 24 fF on the Mg gate net g gave back 0.32 dB, the 10.8 fF from the input a to the substrate (the bottom plate of the coupling capacitor Cg) 0.11 dB, and the switch node, the LO nets and the quad's dummies under 0.04 dB each. Behind the 1.5 pF of Cg, g and a are one node at 403 MHz, so every fF on either loads the stack output, about 0.015 dB a fF. Cg sat at the far right of the cell, and g ran from it to Mg as a Metal4 track of the bottom channel over 80 um, beside vbn for 30 um.
 
 Three recorded attempts moved Cg under Mg, below the channel, with its top plate rising on TopMetal1 to a 29 um Metal5 line that collects Mg's gate, the gate switches and Rg, put pin a on the bottom edge at Cg, turned Rg into the Mg row, and took g to the inner strips of the fast-settle switches. The two nets went from 33.0 to 29.1, 27.4 and 26.7 fF of load, about 16 fF of it Cg's own plates, and the receiver from 31.04 to 31.10, 31.16 and 31.17 dB at tt (28.90 to 28.97, 29.03 and 29.03 dB at ss_hot). On one tree the final drawing is 0.45 dB (tt) and 0.52 dB (ss_hot) below the schematic, so ss_hot stays 0.02 dB outside the 0.5 dB aimed at. The cell grew from 129.6 x 177.1 um to 129.6 x 212.7 um.
+
+## Drawn LO path's power over its row
+The second drawing of lo_gen puts a phase gate, the latch half that its pulse sets and a switch driver in one slice, the four slices stacked in output order, and runs the latch nodes on short spines in a corridor of the slices. Extracted, it started at every corner on the eight phases of the start bench of the time, with edges of 76.3 and 79.9 ps at ss_cold and ss_hot, but drew 0.3035 mW at tt against the 0.3 mW row (lo_gen bench, signoff sim with lo_gen extracted). Runs with the wiring capacitors of one group of nets taken out of the extraction gave back 24 uW for the four latch nodes (37 fF in all), 26 uW for the four phase nodes (35 fF), 9.7 uW for the four outputs (13 fF) and 6.6 uW for the eight stack nodes (22 fF): about 0.7 uW a fF on a node that switches once an LO period. Of each latch node's 8 to 10 fF, the Metal2 stubs to the spine were the larger part (about 40 um of them against 30 um of spine).
+
+The third attempt drew every signal lane, spine, stub and device bar 0.2 um wide instead of 0.3 um (0.3018, 0.3011, 0.3002 and 0.29996 mW in four steps), then made the rows 1.5 um shorter: the phase gates' en NMOS in four 3 um fingers, their clock NMOS and the driver PMOS in four fingers each, so the tallest fingers are 3 um (NMOS) and 2.5 um (PMOS) and each driver's two drain strips are inner ones. That gave 0.2981 mW and edges of 75.4 and 78.8 ps. Tried on the way and dropped: a lane pitch of 1.0 um (0.3042 mW) and 0.6 um (no change), the latch spines 0.6 um further apart (0.3038 mW, the longer phase lanes outweighed the lower coupling), the latch spines on Metal5 (0.3054 mW, each latch node 10.1 fF against 8.4 fF), and the phase gate's data device moved to the vss end of its stack to shorten the data stubs (0.3312 mW, because the en device's junctions then join msn through the clock device at every 2xLO edge while the data input is low).
+
+## Divider start window between the eight phases
+With the LO path drawn, the start bench's eight enables, 155 ps apart, gave no stuck copy at any corner, but the same bench with its enables shifted by a quarter and by three quarters of their spacing left one copy at 2xLO at ss_cold and at ss_hot. Enabled at 64 phases (eight runs of the eight-copy bench, each shifted by 1/64 of the 2xLO period), the copies whose enable sources start their 100 ps ramp 33 to 72 ps (ss_cold) or 14 to 72 ps (ss_hot) before a rising edge of lo2_p stay at 2xLO, about one enable in twenty of the 1244 ps cycle. A 300 ns run of one of them at ss_cold is still at 2xLO from 280 ns on. The landed schematic with its 5 fF wire estimates sticks in the same way (three of three shifted runs at ss_cold, two of three at ss_hot, signoff sim), so the fault is the circuit's, and the eight phases had missed a window 40 to 60 ps wide. The earlier note that all eight copies start at every corner stands for those eight phases only.
+
+A stuck copy's waveforms (schematic, ss_cold): en rises while lo2_p is high, so a slave phase gate fires a short pulse and leaves the slave latch half set (s at 0.82 V, sb at 0.56 V) when lo2_n rises. Both master phase gates then fire, and from there each latch ends its pulses with both outputs high at the instant the next stage's phase gates open, so the latch skew gets no time to act. Strong sides of 3 um in place of 2 um (schematic) still left one copy of eight at ss_cold. The mend is an enable that the LO path takes in step with its clock, so that no phase gate starts a shortened pulse; it is not built. The start bench now enables 32 copies 39 ps apart and reads them from 15 ns, and the row lo_gen_start stands unmet in `signoff/pending`: 2 of 32 at ss_cold and at ss_hot, none at tt, ff_cold and ff_hot (signoff sim of micwake with lo_gen and iq_mixer extracted).
