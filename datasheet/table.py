@@ -16,9 +16,18 @@ SOURCES = {
     "seq": "RTL in Icarus",
     "flow": "routed layout, OpenROAD",
     "stab": "extracted layout",
-    "mixer": "transistors, mixer and LO path schematics",
-    "lo_gen": "transistors, LO path and mixer schematics",
-    "lo_gen_start": "transistors, LO path and switch driver schematics",
+    "mixer": "transistors, mixer and LO path extracted",
+    "lo_gen": "transistors, LO path and mixer extracted",
+    "lo_gen_start": "transistors, LO path extracted, switch drivers from schematic",
+    "rx": "transistors, core, mixer and LO path extracted",
+    "rx_pd": "transistors, core, mixer and LO path extracted",
+    "rx_wake": "transistors, core, mixer and LO path extracted",
+    "iq_mixer_block": "extracted layout, ideal LO pulses",
+}
+# Where a bench's figures come from in one configuration only: the drawn LO path's own
+# configuration loads it with the mixer's schematic
+CONFIG_SOURCES = {
+    ("lo_gen", "lo_gen"): "extracted layout, mixer schematic",
 }
 # Figures whose source differs from the rest of their bench
 FIGURE_SOURCES = {
@@ -73,13 +82,15 @@ def signoff_table(path):
     return table
 
 
-def source(row):
+def source(row, config=""):
     bench, name = row["figure"].split(".", 1)
     if name.endswith("area_um2"):
         return AREA
     # The model benches also print the transistor figures that they fit to
     if "transistor" in name:
         return CHAIN
+    if (config, bench) in CONFIG_SOURCES:
+        return CONFIG_SOURCES[config, bench]
     return FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, CHAIN))
 
 
@@ -106,7 +117,7 @@ def render(configs, run):
             found = table[about]
             status = re.sub(r" on the schematic", "", found["Status"])
             lines.append(f"| {config.stem} | {about} | {found['Limit']} | {found['Worst']} | {found['Unit']} "
-                         f"| {where(row, found, no_corners)} | {source(row)} | {status} |")
+                         f"| {where(row, found, no_corners)} | {source(row, config.stem)} | {status} |")
     return "\n".join(lines + ["", END])
 
 

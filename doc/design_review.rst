@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit existed, by reviewers who had no part in it. Each finding below was worked by hand and came with a failing case. A second reading added case S1. The last column names the bench or run that now shows the case. Its figures are from the whole ``make signoff`` run named in the datasheet, with the LNA core extracted from its layout and the other blocks from their schematics, unless the row names another run.
+The plan was read against the specification before any circuit existed, by reviewers who had no part in it. Each finding below was worked by hand and came with a failing case. A second reading added case S1. The last column names the bench or run that now shows the case. Its figures are from the whole ``make signoff`` run named in the datasheet, with the LNA core (and, in the receiver's rows, the mixer and the LO path) extracted from their layouts and the other blocks from their schematics, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -238,12 +238,12 @@ Before the receiver's mixer and LO path are drawn, CI had to fit a machine with 
      - The estimated wires between the cells would sit only in the receiver's top level, so the LO power row and the mismatch samples would not see them.
      - serious
      - One file, ``ip/rx_wires.spice``, holds the inter-cell wire estimates (stack output 20 fF, each LO net 15 fF, each IF output 20 fF). The receiver's top level and the mixer, lo_gen and lo_gen_start benches include it, and the lo_gen bench loads lo_gen with the mixer itself through those wires. lo_gen's own 10 fF output wires and the mixer's IF wires estimated the same nets, so they moved into the file rather than being added to it.
-     - Row rx_power_lo at tt, 0.290 mW (lo_gen bench). Own row lo_edges at ss_cold and ss_hot: 64.9 and 68.2 ps against 60 ps, unmet after three recorded sizings and pending. Row rx_image_rejection_mismatch, mixer bench with the wires: worst of 10 samples 48.6 dB.
+     - With the mixer and the LO path drawn and extracted in every receiver bench (the inter-cell file stays, and the cells' own estimates went with their drawing), in the ``.ci/run`` of 6dcbec3: row rx_power_lo at tt, 0.298 mW (lo_gen bench, LO path and mixer extracted); own row lo_edges at ss_cold and ss_hot, 75.4 and 78.8 ps against 60 ps, pending; row rx_image_rejection_mismatch, mixer bench with the wires and both cells extracted, worst of 10 samples 44.6 dB. Before the drawing, on the schematics with their estimates (``.ci/run`` of 6a9be62): 0.290 mW, 64.9 and 68.2 ps, 48.6 dB.
    * - R16
      - The plan's CI table added to 201 CPU minutes, and the extracted cells would make every receiver run dearer.
      - serious
      - rx_wake runs in CI at tt and ss_cold, and at the other three corners as ``make rx-wake-corners``. The model_tones windows were compared with 30 us runs and could not move earlier (``doc/failures.md``).
-     - The README's record of the last whole ``.ci/run`` of 6a9be62: 116 CPU minutes and 20.8 minutes on 8 cores, within the 150 of the plan
+     - The README's record of the last whole ``.ci/run``, of 6dcbec3 with the mixer and LO path drawn and extracted in every receiver bench: 155 CPU minutes and 23.9 minutes on 8 cores, within the 170 set for the drawn cells (6a9be62, before the drawing: 116 CPU minutes and 20.8 minutes, within the plan's 150)
    * - R17
      - A woken rx_wake run cut to 2.5 us would miss a late exit from the 1 dB band.
      - moderate
@@ -252,13 +252,13 @@ Before the receiver's mixer and LO path are drawn, CI had to fit a machine with 
    * - R18
      - The ``.ci/run`` took 204 CPU minutes and 45.8 minutes on 8 cores, and twice the CPU time on a shared machine.
      - serious
-     - The changes of R14, R16 and R17; the two sign-off configurations run side by side; the chain benches simulate the core's extraction with its parallel fingers merged into one instance each (27 devices instead of 137), which roughly halves every run that holds the core.
-     - The README's record of the last whole ``.ci/run`` with its five costliest benches: 116 CPU minutes and 20.8 minutes on 8 cores for 6a9be62 (209 and 40.8 for 1bb3bb4), so ci_cost left ``signoff/pending``
+     - The changes of R14, R16 and R17; the sign-off configurations run side by side; the chain benches simulate the core's extraction with its parallel fingers merged into one instance each (27 devices instead of 137), which roughly halves every run that holds the core.
+     - The README's record of the last whole ``.ci/run`` with its five costliest benches: 155 CPU minutes and 23.9 minutes on 8 cores for 6dcbec3 with the receiver drawn, 116 and 20.8 for 6a9be62 before it (209 and 40.8 for 1bb3bb4), so ci_cost stays off ``signoff/pending``
    * - R19
      - lo_gen takes en and enb from the vdd domain, so with vddlo 0.24 V above vdd the driver header and the latches' en-gated devices see -0.24 V of gate-source voltage.
      - minor
      - None needed. The receiver was run at ff and 70 C and at ss and 0 C with the two supplies at opposite ends of the specification's range, both ways, active and in power-down.
-     - ``doc/crossings_rx.md`` (``make crossings CROSSINGS_BLOCKS=rx``): with vdd 1.08 V and vddlo 1.32 V at ff and 70 C the power-down current is 0.380 uA (138 nA of it on vddlo); active, both ways, conversion gain 31.1 to 31.9 dB and image rejection 62 to 75 dB.
+     - ``doc/crossings_rx.md`` (``make crossings CROSSINGS_BLOCKS=rx``): with vdd 1.08 V and vddlo 1.32 V at ff and 70 C the power-down current is 0.380 uA (138 nA of it on vddlo); active, both ways, conversion gain 31.1 to 31.9 dB and image rejection 62 to 75 dB. With the mixer and LO path drawn and extracted, ``doc/crossings_rx_drawn.md`` (sources of 6dcbec3): 0.379 uA in the same power-down case, and active, both ways, 30.8 to 31.5 dB and 56 to 67 dB.
    * - R20
      - The rx bench read image rejection over half an IF period, which differs from a whole-period reading of the same run by several dB.
      - moderate

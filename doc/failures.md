@@ -173,7 +173,7 @@ The first lo_gen drawing that passed DRC, LVS and its quadrature row drew each r
 ## Drawn mixer's input node lost receiver gain
 The first drawing of the I/Q mixer cost the receiver 0.56 dB of conversion gain at tt against the mixer's schematic (31.04 against 31.60 dB, rx bench, the schematic without its estimated wires) and 0.59 dB at ss_hot against the schematic run of 6a9be62. Runs of the rx bench with single capacitances deleted from the extracted netlist traced it: deleting the 24 fF on the Mg gate net g gave back 0.32 dB, the 10.8 fF from the input a to the substrate (the bottom plate of the coupling capacitor Cg) 0.11 dB, and the switch node, the LO nets and the quad's dummies under 0.04 dB each. Behind the 1.5 pF of Cg, g and a are one node at 403 MHz, so every fF on either loads the stack output, about 0.015 dB a fF. Cg sat at the far right of the cell, and g ran from it to Mg as a Metal4 track of the bottom channel over 80 um, beside vbn for 30 um.
 
-Three recorded attempts moved Cg under Mg, below the channel, with its top plate rising on TopMetal1 to a 29 um Metal5 line that collects Mg's gate, the gate switches and Rg, put pin a on the bottom edge at Cg, turned Rg into the Mg row, and took g to the inner strips of the fast-settle switches. The two nets went from 33.0 to 29.1, 27.4 and 26.7 fF of load, about 16 fF of it Cg's own plates, and the receiver from 31.04 to 31.10, 31.16 and 31.17 dB at tt (28.90 to 28.97, 29.03 and 29.03 dB at ss_hot). On one tree the final drawing is 0.45 dB (tt) and 0.52 dB (ss_hot) below the schematic, so ss_hot stays 0.02 dB outside the 0.5 dB aimed at. The cell grew from 129.6 x 177.1 um to 129.6 x 212.7 um.
+Three recorded attempts moved Cg under Mg, below the channel, with its top plate rising on TopMetal1 to a 29 um Metal5 line that collects Mg's gate, the gate switches and Rg, put pin a on the bottom edge at Cg, turned Rg into the Mg row, and took g to the inner strips of the fast-settle switches. The two nets went from 33.0 to 29.1, 27.4 and 26.7 fF of load, about 16 fF of it Cg's own plates, and the receiver from 31.04 to 31.10, 31.16 and 31.17 dB at tt (28.90 to 28.97, 29.03 and 29.03 dB at ss_hot). On one tree the final drawing is 0.45 dB (tt) and 0.52 dB (ss_hot) below the schematic, so ss_hot stays 0.02 dB outside the 0.5 dB aimed at. The cell grew from 129.6 x 177.1 um to 129.6 x 212.7 um. With the LO path drawn and extracted as well, the receiver is 0.47 dB (tt) and 0.55 dB (ss_hot) below the schematics of both cells (31.14 against 31.61 dB and 29.00 against 29.55 dB, the `.ci/run` of 6dcbec3 against a run of the receiver's rows on the schematics of the same sources); the LO path's slower edges take the other 0.03 dB.
 
 ## Drawn LO path's power over its row
 The second drawing of lo_gen puts a phase gate, the latch half that its pulse sets and a switch driver in one slice, the four slices stacked in output order, and runs the latch nodes on short spines in a corridor of the slices. Extracted, it started at every corner on the eight phases of the start bench of the time, with edges of 76.3 and 79.9 ps at ss_cold and ss_hot, but drew 0.3035 mW at tt against the 0.3 mW row (lo_gen bench, signoff sim with lo_gen extracted). Runs with the wiring capacitors of one group of nets taken out of the extraction gave back 24 uW for the four latch nodes (37 fF in all), 26 uW for the four phase nodes (35 fF), 9.7 uW for the four outputs (13 fF) and 6.6 uW for the eight stack nodes (22 fF): about 0.7 uW a fF on a node that switches once an LO period. Of each latch node's 8 to 10 fF, the Metal2 stubs to the spine were the larger part (about 40 um of them against 30 um of spine).
