@@ -73,7 +73,7 @@ The sequencer goes through the stock ORFS flow for ihp-sg13g2 (`make flow`, abou
 
 micwake_rx takes the LNA core, bias generator and switch drivers of micwake and puts the I/Q mixer on the buffer's branch. The transconductor Mg is AC-coupled from the stack output and biased from the vbn line, so it mirrors Mn's current density (144 uA at tt). Its drain current runs through four NMOS switches, each closed for a quarter of the LO period, into four RC loads to vdd with their pole near 8 MHz. Mg, the switches and the loads share that one current, so I and Q cost no more than the buffer did. The pulses come in the order lo_ip, lo_qp, lo_in, lo_qn, so Q leads I by 90 degrees for a tone above the LO, and a tone at the 401 MHz image comes out with Q lagging and is rejected when I and Q are combined.
 
-lo_gen divides the 2xLO clock by two with a pair of static latches. Each latch's input gate is a NAND of one clock pin, the other latch's output and en, which is low for exactly one quarter of the LO period, so those four gates drive the switch drivers directly and every pulse edge comes from a clock edge. The I pulses therefore last as long as lo2_n is high and the Q pulses as long as lo2_p is high, and the quadrature follows the clock's duty. While en is low the latches are held, the driver supply is switched off and every switch gate is low, so a running synthesiser costs no current in power-down and the divider starts from one state. At the slow corners it does not always start: an enable that arrives in a window about 60 ps wide before a rising edge of lo2_p, about one enable in twenty, leaves it running at 2xLO with no IF at all. That is an open fault of the circuit, not of its drawing; the start row stands unmet in `signoff/pending`, and the mend, an enable taken in step with the clock, is not built (see `doc/failures.md`).
+lo_gen divides the 2xLO clock by two with a pair of static latches. Each latch's input gate is a NAND of one clock pin, the other latch's output and en, which is low for exactly one quarter of the LO period, so those four gates drive the switch drivers directly and every pulse edge comes from a clock edge. The I pulses therefore last as long as lo2_n is high and the Q pulses as long as lo2_p is high, and the quadrature follows the clock's duty. While en is low the latches are held, the driver supply is switched off and every switch gate is low, so a running synthesiser costs no current in power-down and the divider starts from one state. At the slow corners it does not always start: an enable that arrives in a window about 60 ps wide before a rising edge of lo2_p, about one enable in twenty, leaves it running at 2xLO with no IF at all. That is an open fault of the circuit, not of its drawing, and the start row stands unmet in `signoff/pending`. An enable taken in step with the clock, tried on a scratch copy of the schematic, starts every copy at every corner with the LO power unchanged; it is not yet drawn, so it is not in the product (see `doc/failures.md`).
 
 | Pin | Level | Requirement |
 |---|---|---|

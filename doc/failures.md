@@ -183,4 +183,4 @@ The third attempt drew every signal lane, spine, stub and device bar 0.2 um wide
 ## Divider start window between the eight phases
 With the LO path drawn, the start bench's eight enables, 155 ps apart, gave no stuck copy at any corner, but the same bench with its enables shifted by a quarter and by three quarters of their spacing left one copy at 2xLO at ss_cold and at ss_hot. Enabled at 64 phases (eight runs of the eight-copy bench, each shifted by 1/64 of the 2xLO period), the copies whose enable sources start their 100 ps ramp 33 to 72 ps (ss_cold) or 14 to 72 ps (ss_hot) before a rising edge of lo2_p stay at 2xLO, about one enable in twenty of the 1244 ps cycle. A 300 ns run of one of them at ss_cold is still at 2xLO from 280 ns on. The landed schematic with its 5 fF wire estimates sticks in the same way (three of three shifted runs at ss_cold, two of three at ss_hot, signoff sim), so the fault is the circuit's, and the eight phases had missed a window 40 to 60 ps wide. The earlier note that all eight copies start at every corner stands for those eight phases only.
 
-A stuck copy's waveforms (schematic, ss_cold): en rises while lo2_p is high, so a slave phase gate fires a short pulse and leaves the slave latch half set (s at 0.82 V, sb at 0.56 V) when lo2_n rises. Both master phase gates then fire, and from there each latch ends its pulses with both outputs high at the instant the next stage's phase gates open, so the latch skew gets no time to act. Strong sides of 3 um in place of 2 um (schematic) still left one copy of eight at ss_cold. The mend is an enable that the LO path takes in step with its clock, so that no phase gate starts a shortened pulse; it is not built. The start bench now enables 32 copies 39 ps apart and reads them from 15 ns, and the row lo_gen_start stands unmet in `signoff/pending`: 2 of 32 at ss_cold and at ss_hot, none at tt, ff_cold and ff_hot (signoff sim of micwake with lo_gen and iq_mixer extracted).
+A stuck copy's waveforms (schematic, ss_cold): en rises while lo2_p is high, so a slave phase gate fires a short pulse and leaves the slave latch half set (s at 0.82 V, sb at 0.56 V) when lo2_n rises. Both master phase gates then fire, and from there each latch ends its pulses with both outputs high at the instant the next stage's phase gates open, so the latch skew gets no time to act. Strong sides of 3 um in place of 2 um (schematic) still left one copy of eight at ss_cold. A third attempt, on a scratch copy of the schematic only, gave the phase gates and the latches' reset devices an enable taken in step with the clock: en sampled at the fall of lo2_p by two static C2MOS latches (clock devices at the rails, so that no node moves while en stands still), then a NAND with en and an inverter, so that it still falls at once (26 devices). Every enable then reaches the phase gates while lo2_n is high, where a short master pulse only sets m, which the reset has already set. All 32 copies started at all five corners, and at ss_cold and ss_hot also the 32 phases between them; the LO path drew 0.2569 mW at tt against 0.2568 mW on the same schematic without it, the edges did not move, and vddlo's power-down current rose from 1.6 to 15.9 nA at tt and to 125 nA at ff_hot, the new devices' leakage (signoff sim of the lo_gen and lo_gen_start benches with --schematic). It is not in the product, because the drawing does not hold it yet; drawing it, with its wiring, is the next step. The start bench now enables 32 copies 39 ps apart and reads them from 15 ns, and the row lo_gen_start stands unmet in `signoff/pending`: 2 of 32 at ss_cold and at ss_hot, none at tt, ff_cold and ff_hot (signoff sim of micwake with lo_gen and iq_mixer extracted).
