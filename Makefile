@@ -113,8 +113,10 @@ rx-wake-nofs: build
 rx-tones: build
 	$(SIGNOFF) sim $(CONFIG) rx_tones --corner $(CORNER) --samples 0 --out build/signoff/rx_tones
 
+# rx_noise reads Mg's operating point by its device name, which the drawn mixer's extraction
+# renumbers, so it runs on the schematics
 rx-noise: build
-	$(SIGNOFF) sim $(CONFIG) rx_noise --corner $(CORNER) --samples 0 --out build/signoff/rx_noise
+	$(SIGNOFF) sim $(CONFIG) rx_noise --corner $(CORNER) --samples 0 --schematic --out build/signoff/rx_noise
 
 # Verilog-A model records at tt, outside CI, written to doc/model_records.md. Each target first
 # fits the model with its own bench and then reads the card that the bench left.

@@ -184,3 +184,13 @@ The third attempt drew every signal lane, spine, stub and device bar 0.2 um wide
 With the LO path drawn, the start bench's eight enables, 155 ps apart, gave no stuck copy at any corner, but the same bench with its enables shifted by a quarter and by three quarters of their spacing left one copy at 2xLO at ss_cold and at ss_hot. Enabled at 64 phases (eight runs of the eight-copy bench, each shifted by 1/64 of the 2xLO period), the copies whose enable sources start their 100 ps ramp 33 to 72 ps (ss_cold) or 14 to 72 ps (ss_hot) before a rising edge of lo2_p stay at 2xLO, about one enable in twenty of the 1244 ps cycle. A 300 ns run of one of them at ss_cold is still at 2xLO from 280 ns on. The landed schematic with its 5 fF wire estimates sticks in the same way (three of three shifted runs at ss_cold, two of three at ss_hot, signoff sim), so the fault is the circuit's, and the eight phases had missed a window 40 to 60 ps wide. The earlier note that all eight copies start at every corner stands for those eight phases only.
 
 A stuck copy's waveforms (schematic, ss_cold): en rises while lo2_p is high, so a slave phase gate fires a short pulse and leaves the slave latch half set (s at 0.82 V, sb at 0.56 V) when lo2_n rises. Both master phase gates then fire, and from there each latch ends its pulses with both outputs high at the instant the next stage's phase gates open, so the latch skew gets no time to act. Strong sides of 3 um in place of 2 um (schematic) still left one copy of eight at ss_cold. A third attempt, on a scratch copy of the schematic only, gave the phase gates and the latches' reset devices an enable taken in step with the clock: en sampled at the fall of lo2_p by two static C2MOS latches (clock devices at the rails, so that no node moves while en stands still), then a NAND with en and an inverter, so that it still falls at once (26 devices). Every enable then reaches the phase gates while lo2_n is high, where a short master pulse only sets m, which the reset has already set. All 32 copies started at all five corners, and at ss_cold and ss_hot also the 32 phases between them; the LO path drew 0.2569 mW at tt against 0.2568 mW on the same schematic without it, the edges did not move, and vddlo's power-down current rose from 1.6 to 15.9 nA at tt and to 125 nA at ff_hot, the new devices' leakage (signoff sim of the lo_gen and lo_gen_start benches with --schematic). It is not in the product, because the drawing does not hold it yet; drawing it, with its wiring, is the next step. The start bench now enables 32 copies 39 ps apart and reads them from 15 ns, and the row lo_gen_start stands unmet in `signoff/pending`: 2 of 32 at ss_cold and at ss_hot, none at tt, ff_cold and ff_hot (signoff sim of micwake with lo_gen and iq_mixer extracted).
+
+## Receiver noise estimate lost its device with the mixer drawn
+Once the mixer had its layout key, `make rx-noise` stopped with "no such device or model name n.xdut.xmix.xmg": the bench reads Mg's gm and drain current by device name, and Magic's extraction numbers the devices X0, X1 and so on. No row reads the bench, so CI did not see it. The target now runs it with --schematic, and at tt on the sources of b140e29 it gives 4.43 dB for the LNA into the mixer and 5.32 dB for the receiver estimate (signoff sim, every block from its schematic), against 4.50 and 5.46 dB in the datasheet's record of fe766e0 with the core extracted.
+
+## LO path's first DRC run: a Metal2 notch
+The compact LO path's first DRC run gave two M2.b errors (space or notch under 0.21 um), one in each strong slice. Where a device's left terminal shares the riser of the previous device's right one, the joining Metal2 wire was 0.3 um wide beside a 0.4 um pad, which left a 0.05 by 0.1 um notch against the next bar. The joint is now as wide as the pad.
+
+## Start bench read from the wrong edge and past its end
+The first run of the 32-copy start bench, cut to 26 ns and read from 15 ns, reported no figure at tt, ss_cold and ff_hot: the fifth lo_ip edge after 15 ns came after 26 ns (up to 27.5 ns), so the measurement failed, and signoff took the run as unmeasured rather than as a pass. The run now lasts 28 ns. The next run counted five copies stuck at tt and eight at ff_hot whose lo_ip ran at the LO rate: those dividers had started on the other clock edge, so after 15 ns lo_qp rose first and the lag of lo_qp behind lo_ip read -0.75 of a period. The lag is now taken modulo one LO period, which keeps a reversed order (0.75) a failure.
+
