@@ -25,7 +25,7 @@ from draw import Canvas, Drawing, snap
 
 GAP = 2.2           # between one device's diffusion and the next
 TIGHT = 1.6         # the same where the right net has no riser
-WIRE = 0.3          # the supply risers and the header
+WIRE = 0.3          # the Metal4 stubs from the spines into the slices, and the header's enb lane
 THIN = 0.2          # signal lanes, spines, stubs and bars: each switched fF costs 0.7 uW at tt
 SUPPLY = 0.8
 CAP_SIDE = 36.485   # two 2 pF units, one above and one below the slices
@@ -451,9 +451,8 @@ canvas.box("TopMetal1", tab_x - 1.0, tab_y - 1.0, tab_x + 1.0, cap_top + 0.6 + 3
 
 # Spines
 for net, ends in landings.items():
-    x = spine_x[net]
-    canvas.box("Metal3", x - THIN / 2, min(ends) - 0.15, x + THIN / 2, max(ends) + 0.15)
-for net in ("lo2_p", "lo2_n", "en", "vddlo", "vss"):
+    canvas.wire("Metal3", spine_x[net], min(ends), max(ends))
+for net in SPINES:
     ends = landings[net]
     canvas.label("Metal3", net, spine_x[net], (min(ends) + max(ends)) / 2)
 
