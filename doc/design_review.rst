@@ -243,7 +243,7 @@ Before the receiver's mixer and LO path are drawn, CI had to fit a machine with 
      - The plan's CI table added to 201 CPU minutes, and the extracted cells would make every receiver run dearer.
      - serious
      - rx_wake runs in CI at tt and ss_cold, and at the other three corners as ``make rx-wake-corners``. The model_tones windows were compared with 30 us runs and could not move earlier (``doc/failures.md``).
-     - The README's record of the last whole ``.ci/run``, of e77b8a6 with the mixer and LO path drawn and extracted in every receiver bench: 144 CPU minutes and 22.3 minutes on 8 cores (155 and 23.9 for 6dcbec3), within the 170 set for the drawn cells (6a9be62, before the drawing: 116 CPU minutes and 20.8 minutes, within the plan's 150)
+     - The README's record of the last whole ``.ci/run``, of bbe244f with the mixer and LO path drawn and extracted in every receiver bench: 144 CPU minutes and 22.5 minutes on 8 cores (155 and 23.9 for 6dcbec3), within the 170 set for the drawn cells (6a9be62, before the drawing: 116 CPU minutes and 20.8 minutes, within the plan's 150)
    * - R17
      - A woken rx_wake run cut to 2.5 us would miss a late exit from the 1 dB band.
      - moderate
@@ -253,7 +253,7 @@ Before the receiver's mixer and LO path are drawn, CI had to fit a machine with 
      - The ``.ci/run`` took 204 CPU minutes and 45.8 minutes on 8 cores, and twice the CPU time on a shared machine.
      - serious
      - The changes of R14, R16 and R17; the sign-off configurations run side by side; the chain benches simulate the core's extraction with its parallel fingers merged into one instance each (27 devices instead of 137), which roughly halves every run that holds the core.
-     - The README's record of the last whole ``.ci/run`` with its five costliest benches: 144 CPU minutes and 22.3 minutes on 8 cores for e77b8a6 with the receiver drawn (155 and 23.9 for 6dcbec3), 116 and 20.8 for 6a9be62 before it (209 and 40.8 for 1bb3bb4), so ci_cost stays off ``signoff/pending``
+     - The README's record of the last whole ``.ci/run`` with its five costliest benches: 144 CPU minutes and 22.5 minutes on 8 cores for bbe244f with the receiver drawn (155 and 23.9 for 6dcbec3), 116 and 20.8 for 6a9be62 before it (209 and 40.8 for 1bb3bb4), so ci_cost stays off ``signoff/pending``
    * - R19
      - lo_gen takes en and enb from the vdd domain, so with vddlo 0.24 V above vdd the driver header and the latches' en-gated devices see -0.24 V of gate-source voltage.
      - minor

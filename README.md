@@ -205,7 +205,7 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed o
 | `make rx-tones` | two tones at 403.0 and 403.2 MHz, -40 dBm each, through the receiver, IIP3 read at IF over 5 us; outside CI |
 | `make rx-noise` | the receiver's noise figure estimate from .noise, on the schematics (it reads Mg's operating point by device name); outside CI |
 
-The last whole run: `.ci/run` on a clean clone of e77b8a6 beside a copy of the shared folder, with an empty HOME, on an otherwise idle machine with 8 cores (2026-12-25 from 04:30 UTC): pytest 239 passed, lna_core SIGNOFF PASS with 1 of 1 faults caught, iq_mixer SIGNOFF PASS with 1 of 1 faults caught, lo_gen SIGNOFF PASS, micwake SIGNOFF OPEN with 34 of 36 rows met, the LO edge row and the LO start row missed and pending, and 5 of 5 faults caught, in 22.3 minutes of wall time and 144 CPU minutes (8530 s user and 105 s system time of the whole run, from /usr/bin/time). Its micwake figures are the same, value for value, as those of the run of 6dcbec3 that the tables above name (23.9 minutes and 155 CPU minutes, on the same machine). That is within the 170 CPU minutes and about 35 minutes of wall time set for the drawn receiver, and a 2-core machine would need about 75 minutes. The five costliest benches, as the summed run times of their folders while the four configurations and pytest share the cores: model_tones 29 minutes (five corners), the lo_gen bench of the lo_gen configuration 24 (five corners at the configuration's tolerance), lo_gen_start 21 (five corners, 32 copies each), wake 20 (five corners) and rx_wake 17 (tt and ss_cold). The micwake sign-off took 19.4 minutes for its rows and 2.6 for its faults. Against the run of 6a9be62 (116 CPU minutes, 20.8 minutes), the drawn mixer and LO path, their two configurations and the start bench's 32 copies added about 30 CPU minutes. rx_wake, the longest single run, is the first bench of the micwake configuration, but signoff starts it after the benches of the locked rows, about 11 minutes in, and it ended about 3 minutes before the run did.
+The last whole run: `.ci/run` on a clean clone of bbe244f beside a copy of the shared folder, with an empty HOME, on an otherwise idle machine with 8 cores (2026-12-25 from 05:12 UTC): pytest 239 passed, lna_core SIGNOFF PASS with 1 of 1 faults caught, iq_mixer SIGNOFF PASS with 1 of 1 faults caught, lo_gen SIGNOFF PASS, micwake SIGNOFF OPEN with 34 of 36 rows met, the LO edge row and the LO start row missed and pending, and 5 of 5 faults caught, in 22.5 minutes of wall time and 144 CPU minutes (8556 s user and 109 s system time of the whole run, from /usr/bin/time). Its micwake figures are the same, value for value, as those of the run of 6dcbec3 that the tables above name (23.9 minutes and 155 CPU minutes, on the same machine). That is within the 170 CPU minutes and about 35 minutes of wall time set for the drawn receiver, and a 2-core machine would need about 75 minutes. The five costliest benches, as the summed run times of their folders while the four configurations and pytest share the cores: model_tones 30 minutes (five corners), the lo_gen bench of the lo_gen configuration 24 (five corners at the configuration's tolerance), lo_gen_start 20 (five corners, 32 copies each), wake 20 (five corners) and rx_wake 16 (tt and ss_cold). The micwake sign-off took 19.0 minutes for its rows and 3.1 for its faults. Against the run of 6a9be62 (116 CPU minutes, 20.8 minutes), the drawn mixer and LO path, their two configurations and the start bench's 32 copies added about 30 CPU minutes. rx_wake, the longest single run, is the first bench of the micwake configuration, but signoff starts it after the benches of the locked rows, about 11 minutes in, and it ended about 3 minutes before the run did.
 
 ## Layout of the project
 
